@@ -1,0 +1,26 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := trig_buffer driver_stage output_core power_down
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) --netlist_filename $(@F) $(notdir $<)
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
+
+-include mk/*.mk
