@@ -45,6 +45,9 @@ lmatch match1 match2 {lmatch}
 rmatch match2 elem {6.2832*fop*lmatch/30}
 cmatch elem 0 {cmatch}
 
+* bias resistor of the element, its only dc path; 8 us against a 1 us burst
+rbias elem 0 1meg
+
 * element, butterworth-van dyke
 celement elem 0 2p
 lmotion elem motion1 145u

@@ -104,6 +104,12 @@ def trigger_duty(wave, start, end, settings):
     if not duties:
         raise MeasureError(f"burst at {start:.9g} s: no complete TRIG cycle")
 
+    # the pause after a burst is not a trigger cycle
+    periods = np.array(periods)
+    running = np.abs(periods / np.median(periods) - 1) < 0.1
+    duties = np.array(duties)[running]
+    periods = periods[running]
+
     frequency = 1.0 / np.mean(periods)
     if abs(frequency / settings.frequency - 1) > FREQUENCY_TOLERANCE:
         raise MeasureError(

@@ -1,0 +1,18 @@
+* yanpuls transmit pulser, one element
+
+.include sequencer.spice
+
+.subckt yanpuls TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 VDDL VDD1 VDD2 VSS LX1 LX2 D1 D2
+
+* burst sequencer with its kit-cell pin buffers
+xsequencer TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 WAKE FIRE VDDL VSS sequencer_io
+
+* class e chain
+xtrig TRIG FIRE G1 VDDL VSS trig_buffer
+xdriver G1 D1 VSS driver_stage
+xoutput D1 D2 PD VSS output_core
+
+* headers, clamps and level shifter
+xpower WAKE PD LX1 LX2 VDDL VDD1 VDD2 VSS power_down
+
+.ends yanpuls
