@@ -24,3 +24,11 @@ clean:
 	rm -rf $(BUILD)
 
 -include mk/*.mk
+
+.PHONY: test burst-tt burst-en-falling
+test: sequencer
+	python3 -m pytest -q tests
+	$(MAKE) sequencer-check
+
+burst-tt: netlists sequencer
+	signoff sim signoff/yanpuls.toml burst --corner tt --samples 0
