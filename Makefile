@@ -25,10 +25,17 @@ clean:
 
 -include mk/*.mk
 
-.PHONY: test burst-tt burst-en-falling
+.PHONY: test burst-tt burst-en-falling trig-stuck
 test: sequencer
 	python3 -m pytest -q tests
 	$(MAKE) sequencer-check
 
 burst-tt: netlists sequencer
 	signoff sim signoff/yanpuls.toml burst --corner tt --samples 0
+
+burst-en-falling: netlists sequencer
+	signoff sim signoff/yanpuls.toml burst_en_falling --corner tt --samples 0
+
+trig-stuck: netlists sequencer
+	signoff sim signoff/yanpuls.toml trig_stuck --corner ff_hot --samples 0
+	signoff sim signoff/yanpuls.toml trig_stuck --corner ss_cold --samples 0

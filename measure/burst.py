@@ -210,7 +210,6 @@ def pulse_peaks(wave, name, edges, period):
 def measure_burst(wave, start, end, settings):
     period = settings.period
     label = f"burst at {start:.9g} s"
-    duty = trigger_duty(wave, start, end, settings)
 
     # fired pulses and re-clamp
     gate_rises = inside(logic_edges(wave, "v(xdut.g1)"), start, end)
@@ -228,6 +227,9 @@ def measure_burst(wave, start, end, settings):
             f"{PROFILE_PULSES}"
         )
     clamp = float(gate_falls[-1])
+
+    # the duty of this burst's own cycles: TRIG of the next burst may start before its EN
+    duty = trigger_duty(wave, start, clamp, settings)
     steady_start = clamp - STEADY_PERIODS * period
     if steady_start < start:
         raise MeasureError(f"{label}: steady window starts before EN")

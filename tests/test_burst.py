@@ -219,3 +219,12 @@ def test_cli_missing_file_exit_status(tmp_path):
     assert result.returncode != 0
     assert "not found" in result.stderr
     assert result.stdout == ""
+
+
+def test_duty_of_next_burst_before_its_enable_is_left_out(tmp_path):
+    # the transistor bench starts each burst's TRIG two cycles before its EN
+    columns = synthetic.burst_waveforms((synthetic.FIRST, synthetic.SECOND), lead=2)
+    path = synthetic.write_table(tmp_path / "burst.dat", columns)
+    figures = figures_of(path)
+    assert figures["duty_d45_pct"] == pytest.approx(45.0, abs=0.05)
+    assert figures["duty_d55_pct"] == pytest.approx(55.0, abs=0.05)

@@ -110,7 +110,8 @@ def layout(bursts, duties):
     return plans, cycle
 
 
-def burst_waveforms(bursts, duties=(0.45, 0.55), seed=7):
+def burst_waveforms(bursts, duties=(0.45, 0.55), seed=7, lead=0):
+    # lead: trigger cycles at a burst's duty before its EN, as in the transistor bench
     plans, cycles = layout(bursts, duties)
     stop = cycles * PERIOD
     rng = np.random.default_rng(seed)
@@ -122,7 +123,7 @@ def burst_waveforms(bursts, duties=(0.45, 0.55), seed=7):
     rises = (np.arange(cycles) + 0.5) * PERIOD
     duty_of_cycle = np.full(cycles, duties[0])
     for plan in plans:
-        duty_of_cycle[plan["first_cycle"]:] = plan["duty"]
+        duty_of_cycle[max(plan["first_cycle"] - lead, 0):] = plan["duty"]
     trig = VDDL * ramps(time, rises, rises + duty_of_cycle * PERIOD)
 
     enable = VDDL * ramps(time, [p["enable"] for p in plans], [p["disable"] for p in plans])
