@@ -30,8 +30,10 @@ test: sequencer
 	python3 -m pytest -q tests
 	$(MAKE) sequencer-check
 
+# figures of one burst at tt, and the plot of the README
 burst-tt: netlists sequencer
 	signoff sim signoff/yanpuls.toml burst --corner tt --samples 0
+	python3 -m measure.plot build/signoff/yanpuls.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
 burst-en-falling: netlists sequencer
 	signoff sim signoff/yanpuls.toml burst_en_falling --corner tt --samples 0

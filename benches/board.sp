@@ -2,8 +2,10 @@
 * every inductor carries its q = 30 loss as a series resistance of wL/30
 
 .param fop=33e6
-.param lchoke1=5.2u lchoke2=2.04u
-.param lres=2.9u cres=10.3p
+
+* ldc2 puts w^2.ldc2.cp2 at 0.7436 on the 9.7 pf of cp2, and lres leaves x = 0.5 r
+.param lchoke1=5.2u lchoke2=1.78u
+.param lres=2.8u cres=10.3p
 .param lmatch=2.85u cmatch=5.5p
 
 .subckt pin pad board

@@ -1,16 +1,3 @@
-"""Figures of the trig_stuck bench: TRIG stops, high or low, in the middle of a burst.
-
-Each burst runs from an EN rising edge to the following EN falling edge. The last TRIG
-edge before EN falls is the instant at which TRIG stopped, and its direction names the
-case (stuck high after a rising edge, stuck low after a falling edge). For each case the
-measurement prints, between that instant and the EN fall:
-  d1_peak_v, d2_peak_v      highest gate and drain voltage
-  vdd1_ma, vdd2_ma          average current drawn from VDD1 and VDD2 over the last
-                            SETTLED_PERIODS trigger periods before EN falls
-and, over SETTLED_PERIODS after EN falls:
-  d2_clamped_v              highest drain voltage, the re-clamp by EN
-"""
-
 import argparse
 import sys
 
@@ -44,6 +31,7 @@ def stuck_case(wave, enable, disable, period):
     falls = falls[(falls > enable) & (falls < disable)]
     if len(rises) == 0:
         raise MeasureError(f"burst at {enable:.9g} s: TRIG never rises while EN is high")
+    # the last edge before EN falls names the case
     last_rise = rises[-1]
     last_fall = falls[-1] if len(falls) else -np.inf
     if last_rise > last_fall:

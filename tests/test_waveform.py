@@ -111,3 +111,21 @@ def test_spice_numbers(text, value):
 def test_bad_spice_numbers(text):
     with pytest.raises(MeasureError):
         parse_number(text)
+
+
+def test_plot_writes_png(tmp_path):
+    from cases import synthetic
+    from measure import plot
+
+    columns = synthetic.burst_waveforms((synthetic.FIRST, synthetic.SECOND))
+    data = synthetic.write_table(tmp_path / "burst.dat", columns)
+    output = tmp_path / "burst.png"
+    assert plot.main([str(data), str(output), "--start", "0.1u", "--end", "1u"]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_missing_file_fails(tmp_path):
+    from measure import plot
+
+    assert plot.main([str(tmp_path / "absent.dat"), str(tmp_path / "out.png")]) == 1
+    assert not (tmp_path / "out.png").exists()

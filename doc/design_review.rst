@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases. Both rounds are kept below with what the design does about each case and the run that covers it. Figures are from the schematic (xschem leaf cells, kit standard cells around the sequencer, the sequencer in d_cosim) and come from one ``signoff run signoff/yanpuls.toml`` on this tree unless another run is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Output stage sized with infinite-choke constants: Cp2 4.2 pF, Ldc2 4.1 uH, R 210 ohm gives ωCp·R = 0.18. Tuned for zero-voltage switching the drain reaches 11.0 to 11.8 V at ff_hot; detuned below 10 V, M2 hard-switches 4 to 7 V.
+     - high
+     - Finite-feed point with the real device. Cp2 is 9.1 pF of MIM plus about 0.35 pF of M2 drain junction and 0.3 pF of pad and wiring, 9.7 pF in all. Ldc2 1.78 uH puts ω²·Ldc2·Cp2 at 0.745, the match and the inductor losses present about 227 ohm (ωCp2·R = 0.46), and L0 2.8 uH leaves X = 0.5 R.
+     - Row drain_peak: 9.05 V at ff_hot, 45 % burst. The burst prints the drain at M2 turn-on: 0.26 V at 45 % and 1.70 V at 55 % duty at tt.
+   * - 2
+     - Element budget counted only the network loss. With a 67 % chain at 2.0 V the element gets 5.1 to 5.4 V.
+     - high
+     - Budget from the power in Rm with every loss. The burst runs from power-down at the lowest supplies.
+     - Row element_peak: 6.44 V at ss_hot and 6.48 V at ss_cold.
+   * - 3
+     - Wake budget missed the half cycle between WAKE and the first gated edge. EN just after a rising edge gives 10.06 cycles.
+     - high
+     - Synchronizer on the rising then the falling edge of TRIG. The first fired edge comes 2.0 periods after EN at worst.
+     - Row wake: 5 cycles at tt, ss_cold and ss_hot, 4 at ff_hot. Row wake_mismatch: 5 cycles in all 8 samples at ss_cold. ``make burst-en-falling`` (EN just after a falling edge, tt): 5 cycles.
+   * - 4
+     - First gate swing after wake overshoots, because Ldc1 enters its first on-phase at 0 mA instead of about -2 mA. 5.2 to 5.7 V at ff_hot.
+     - high
+     - R1 lowered from 5.4 to 2.6 kohm, which damps the first swing. The first swing is 1.29 times the steady one at ff_hot. The tuning attempts are kept in the note on output tuning.
+     - Row gate_peak: 4.97 V at ff_hot, first swing of the 55 % burst. The burst prints the gate peak of pulses 1 to 12.
+   * - 5
+     - Drain overshoot at start-up. With X = 1.15 R the element overshoots 1.37 times and the drain 1.15 times steady.
+     - high
+     - X = 0.5 R. The drain peak is judged over the whole burst.
+     - Row drain_peak. At ff_hot the drain peaks at pulse 8 with 9.05 V against 8.89 V at pulse 12.
+   * - 6
+     - TRIG stopping while EN is high is never re-clamped. Stuck high: drain past 10 V. Stuck low: about 40 mA from VDD2 at ff_hot until EN falls.
+     - high
+     - Input rules in the pin table of the README (duty 45 to 55 %, TRIG runs until one cycle after the N-th pulse, EN low while VDDL ramps). A missing-edge watchdog is later work.
+     - ``make trig-stuck`` at ff_hot and ss_cold, figures in the table below. The drain stays under 10 V in both cases, and stuck low draws 43.6 mA from VDD2 at ff_hot.
+   * - 7
+     - VDD2 absent leaves HP1 on, so HP1 and the clamps pass 0.3 mA through R1, or 27 mA if G1 idles high.
+     - medium
+     - The inverter that drives the HP1 gate sits on VDD1 and takes PDB, which is low without VDD2, so HP1 is off. G1 is low whenever FIRE is low.
+     - Row powerup, window with VDD2 at 0: at most 0.03 uA over the corners.
+   * - 8
+     - Standby cannot see the sequencer. With TRIG running the flops draw 17 to 19 uA, and d_cosim reports none of it.
+     - medium
+     - Power-down is defined with TRIG low. The sequencer's transistors are not in the standby bench yet (second review, case 3).
+     - Row standby with TRIG low: 0.0047 uA at ff_hot, without the sequencer's flops. Listed as open.
+   * - 9
+     - LX decaps too small for the choke ripple and the kick.
+     - low
+     - 27 pF of MIM on each LX. The LX1 ripple meets the 0.1 V p-p budget of the plan. LX2 reads 0.106 V at ff_hot, and 20 % more decap did not move it, because HP2 and the VDD2 pin carry the ripple current. No row reads the ripple.
+     - The burst prints both ripples: LX1 0.070 V at ss_cold, LX2 0.106 V at ff_hot. The kick when EN falls with the chokes carrying their burst current was run once on the power-down block bench (benches/power_down_block.sp) at tt: LX1 falls to -0.66 V and LX2 to -1.42 V.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The element has no DC path, so the step of the D2 average at wake leaves about 1 V of offset on it, and a peak taken from zero hides a low 33 MHz amplitude.
+     - high
+     - The element amplitude is half the peak-to-peak voltage of each trigger cycle, in element_peak_v and in wake_cycles. A 1 Mohm bias resistor, 500 times the load, is the element's DC path in the board network.
+     - Test test_element_offset_is_not_amplitude on a sine with an offset. Row element_peak.
+   * - 2
+     - A trigger at 55 % duty lengthens the Ldc1 ramp and breaks the gate limit, and 45 % shortens the D2 off time and breaks the drain limit, while a burst at 50 % passes both.
+     - high
+     - The burst bench runs a 45 % and a 55 % burst from power-down at every corner and prints the worse of the two for each row.
+     - Rows drain_peak (worst at 45 %) and gate_peak (worst at 55 %). The burst prints the duty it measured at the TRIG pin: 45.0 % and 55.0 %.
+   * - 3
+     - d_cosim draws no supply current, so standby and powerup leave out the sequencer's leakage.
+     - medium
+     - Not built yet. The routed sequencer's kit cells must sit on VDDL as transistors in the standby and powerup decks, with EN and TRIG low, and their current must enter the printed figures.
+     - Listed as sequencer_leakage in the pending list.
+
+Found while designing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A
+     - The first cut missed the drain limit (10.11 V) and the gate limit (5.62 V) at ff_hot, with ωCp2·R at 0.37 and R1 at 5.4 kohm.
+     - high
+     - Cp2, Ldc2, L0 and R1 retuned in three recorded attempts.
+     - Rows drain_peak and gate_peak. The note on output tuning.
+   * - B
+     - In the 55 % burst the drain is 1.3 to 2.3 V above ground when M2 turns on.
+     - low
+     - None in this cut. Efficiency is 67.4 % or more at every corner in that burst.
+     - The burst prints drain_at_turn_on_d55_v.
+   * - C
+     - The element node overshoots at start-up. Its amplitude reaches 12.1 V at tt and 13.5 V at ff_hot around the seventh cycle against a steady 7.4 V and 8.2 V, because the motional branch takes about 145 ns (2 Lm / Rm) to build its current, and until then the match sees a light load.
+     - medium
+     - No row of the specification bounds the element voltage. The figure goes into the datasheet.
+     - Read from the burst waveforms of the sign-off run at tt and ff_hot.
+   * - D
+     - Each burst's duty was averaged over two cycles of the next burst, which was read as a stretch by the pin network, and a compensation moved both bursts 0.56 % off their duty.
+     - medium
+     - The duty is taken between a burst's EN edge and its re-clamp, and the compensation is removed.
+     - Test test_duty_of_next_burst_before_its_enable_is_left_out.
+
+TRIG stuck after pulse 16
+-------------------------
+
+``make trig-stuck`` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - Stuck high, highest gate D1 (V)
+     - 2.20
+     - 2.12
+   * - Stuck high, highest drain D2 (V)
+     - 6.24
+     - 8.99
+   * - Stuck high, VDD1 current (mA)
+     - 9.49
+     - 22.6
+   * - Stuck high, drain after EN falls (V)
+     - 0.22
+     - 0.18
+   * - Stuck low, highest gate D1 (V)
+     - 2.99
+     - 3.56
+   * - Stuck low, highest drain D2 (V)
+     - 6.14
+     - 7.58
+   * - Stuck low, VDD2 current (mA)
+     - 15.3
+     - 43.6
+   * - Stuck low, drain after EN falls (V)
+     - 0.30
+     - 0.65

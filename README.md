@@ -12,29 +12,42 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-All figures come from the schematic (xschem leaf cells with junction areas and wire-load estimates, kit standard cells around the sequencer, the sequencer itself in d_cosim). They were made by one `signoff run signoff/yanpuls.toml` on this tree. The burst runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+All figures come from the schematic: xschem leaf cells with junction areas and wire-load estimates, kit standard cells around the sequencer, and the sequencer itself in d_cosim. They were made by one `signoff run signoff/yanpuls.toml` on this tree. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Element peak (V) | at least 5.5 | 7.19 | 6.43 | 6.41 | 7.65 |
-| Drain peak (V) | at most 10.0 | 8.77 | 7.46 | 7.33 | **10.11** |
-| Gate peak (V) | at most 5.5 | 5.25 | 4.67 | 4.76 | **5.62** |
-| Efficiency (%) | at least 50 | 66.1 | 67.5 | 67.1 | 64.0 |
+| Element peak (V) | at least 5.5 | 7.35 | 6.48 | 6.44 | 8.21 |
+| Drain peak (V) | at most 10.0 | 7.74 | 6.73 | 6.53 | 9.05 |
+| Gate peak (V) | at most 5.5 | 4.68 | 4.18 | 4.28 | 4.97 |
+| Efficiency (%) | at least 50 | 68.9 | 69.6 | 69.0 | 67.4 |
 | Wake (cycles) | at most 10 | 5 | 5 | 5 | 4 |
-| Standby (uA) | at most 1.0 | 0.0003 | 0.0001 | 0.0008 | 0.0052 |
-| Power-up, worst window (uA) | at most 1.0 | 0.026 | 0.025 | 0.027 | 0.026 |
-| Burst power (mW) | at most 35 at tt | 23.4 | | | |
-| Trigger to peak delay (ns) | spread at most 1 (stretch) | 14.42 | 15.10 | 15.10 | 13.99 |
+| Standby (uA) | at most 1.0 | 0.0003 | 0.0002 | 0.0006 | 0.0047 |
+| Power-up, worst window (uA) | at most 1.0 | 0.029 | 0.029 | 0.030 | 0.026 |
+| Burst power (mW) | at most 35 at tt | 23.5 | | | |
+| Trigger to peak delay (ns) | spread at most 1 (stretch) | 14.73 | 15.42 | 15.41 | 14.19 |
 
-Wake under mismatch (8 samples at ss_cold) is 5 cycles in every sample. The drain and gate peaks at ff_hot miss their limits and stand in signoff/pending. The standby and power-up figures leave out the sequencer's own flops, which run in d_cosim and draw no supply current; that gap is listed too.
+Wake under mismatch (8 samples at ss_cold) is 5 cycles in every sample. The delay spread of 1.23 ns misses its stretch goal, which gates nothing. The standby and power-up figures leave out the sequencer's own flops, which run in d_cosim and draw no supply current, and that gap stands in signoff/pending.
 
-The output stage uses 7.27 pF of MIM for Cp2 (four 30 um by 30 um units). The M2 drain junction adds about 0.35 pF over the swing (0.42 pF at 0 V, 0.27 pF at 10 V), the pin 0.2 pF and the wiring about 0.1 pF, so the junction is under 5 % of Cp2. With Ldc2 at 2.04 uH this puts ω²·Ldc2·Cp2 at about 0.70 against the finite-feed point of 0.7436. At tt the drain sits at 0.23 V when M2 turns on at 45 % duty and at 2.3 V at 55 % duty. Closing the tuning, with the drain peak at ff_hot, is the next step.
+The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.6 times its steady value (12.1 V at tt, 13.5 V at ff_hot), because the motional branch of the element builds its current over about 145 ns.
+
+### Output stage tuning
+
+Cp2 is 9.1 pF of MIM (five 30 um by 30 um units). The M2 drain junction adds about 0.35 pF over the swing (0.42 pF at 0 V, 0.27 pF at 10 V), the pin 0.2 pF and the wiring about 0.1 pF, so the junction is under 4 % of the 9.7 pF of Cp2. The split favours MIM, so the nonlinear junction, which shifts the tuning and raises the drain peak, is a small part of Cp2, at the price of MIM area. With Ldc2 at 1.78 uH, ω²·Ldc2·Cp2 is 0.745 against the finite-feed point of 0.7436, and ωCp2·R is 0.46 at the 227 ohm that the match and the inductor losses present to the drain. The first cut had 7.3 pF of MIM and Ldc2 at 2.04 uH (ωCp2·R about 0.37), and its drain reached 10.11 V at ff_hot. At tt the drain sits at 0.26 V when M2 turns on in the 45 % burst and at 1.70 V in the 55 % burst. The tuning attempts are in doc/notes/output-tuning.md.
+
+### Recorded runs
+
+| Run | Command | Result |
+|---|---|---|
+| Burst with EN just after a TRIG falling edge, tt | `make burst-en-falling` | every figure that a row reads equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
+| TRIG stuck high, then low, after pulse 16, ff_hot and ss_cold | `make trig-stuck` | drain at most 8.99 V; stuck high draws 22.6 mA from VDD1 and stuck low 43.6 mA from VDD2 at ff_hot |
+
+The figures of the stuck-trigger runs are tabulated in doc/design_review.rst.
 
 ## Use
 
 `signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, with every open item in signoff/pending.
 
-Run one burst at the typical corner and print its figures:
+Run one burst at the typical corner, print its figures and redraw doc/burst_tt.png (drain and element of the 45 % burst) from it:
 
     make burst-tt
 
@@ -42,7 +55,9 @@ The tests of the measurement package and the sequencer's Icarus bench:
 
     make test
 
-No waveform plot is committed yet.
+![Drain and element voltage of a burst at tt](doc/burst_tt.png)
+
+doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed.
 
 ## Layout of the repository
 
