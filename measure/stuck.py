@@ -4,7 +4,8 @@ import sys
 import numpy as np
 
 from .report import resolve, run
-from .waveform import MeasureError, crossings, read_waveform, time_average
+from .burst import logic_edges
+from .waveform import MeasureError, read_waveform, time_average
 
 COLUMNS = (
     "time",
@@ -20,13 +21,9 @@ COLUMNS = (
 SETTLED_PERIODS = 3
 
 
-def edges(wave, name, rising):
-    return crossings(wave.time, wave[name], 0.5 * wave["v(vddl)"], rising)
-
-
 def stuck_case(wave, enable, disable, period):
-    rises = edges(wave, "v(trig)", True)
-    falls = edges(wave, "v(trig)", False)
+    rises = logic_edges(wave, "v(trig)")
+    falls = logic_edges(wave, "v(trig)", rising=False)
     rises = rises[(rises > enable) & (rises < disable)]
     falls = falls[(falls > enable) & (falls < disable)]
     if len(rises) == 0:
@@ -60,8 +57,8 @@ def stuck_case(wave, enable, disable, period):
 
 def stuck_figures(wave, frequency):
     period = 1.0 / frequency
-    enables = edges(wave, "v(en)", True)
-    disables = edges(wave, "v(en)", False)
+    enables = logic_edges(wave, "v(en)")
+    disables = logic_edges(wave, "v(en)", rising=False)
     if len(enables) == 0:
         raise MeasureError(f"{wave.source}: EN never rises")
     figures = []
@@ -87,7 +84,10 @@ def parse_arguments(argv):
     )
     parser.add_argument("--file", default="trig_stuck.dat")
     parser.add_argument("--frequency", type=float, default=33e6)
-    return parser.parse_args(argv)
+    arguments = parser.parse_args(argv)
+    if arguments.frequency <= 0:
+        parser.error("--frequency must be positive")
+    return arguments
 
 
 def main(argv=None):
