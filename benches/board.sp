@@ -3,7 +3,7 @@
 
 .param fop=33e6
 
-* ldc2 puts w^2.ldc2.cp2 at 0.7436 on the 9.7 pf of cp2, and lres leaves x = 0.5 r
+* ldc2 puts w^2.ldc2.cp2 at 0.745 on the 9.7 pf of cp2, and lres leaves x = 0.5 r
 .param lchoke1=5.2u lchoke2=1.78u
 .param lres=2.8u cres=10.3p
 .param lmatch=2.85u cmatch=5.5p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases. Both rounds are kept below with what the design does about each case and the run that covers it. Figures are from the schematic (xschem leaf cells, kit standard cells around the sequencer, the sequencer in d_cosim) and come from one ``signoff run signoff/yanpuls.toml`` on this tree unless another run is named.
+The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases. Both rounds are kept below with what the design does about each case and the run that covers it. Figures are from the schematic (xschem leaf cells, kit standard cells around the sequencer, the sequencer in d_cosim) and come from ``signoff run signoff/yanpuls.toml`` as .ci/run calls it on a clean clone of commit 8c527e2, unless another run is named.
 
 First review
 ------------

@@ -12,7 +12,7 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-All figures come from the schematic: xschem leaf cells with junction areas and wire-load estimates, kit standard cells around the sequencer, and the sequencer itself in d_cosim. They were made by one `signoff run signoff/yanpuls.toml` on this tree. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+All figures come from the schematic: xschem leaf cells with junction areas and wire-load estimates, kit standard cells around the sequencer, and the sequencer itself in d_cosim. They come from `signoff run signoff/yanpuls.toml` as .ci/run calls it, on a clean clone of commit 8c527e2 (2026-12-22), whose circuits, benches and measurements are those described here. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ All figures come from the schematic: xschem leaf cells with junction areas and w
 
 Wake under mismatch (8 samples at ss_cold) is 5 cycles in every sample. The delay spread of 1.23 ns misses its stretch goal, which gates nothing. The standby and power-up figures leave out the sequencer's own flops, which run in d_cosim and draw no supply current, and that gap stands in signoff/pending.
 
-The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.6 times its steady value (12.1 V at tt, 13.5 V at ff_hot), because the motional branch of the element builds its current over about 145 ns.
+The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.6 times its steady value (12.1 V at tt, 13.5 V at ff_hot, read from the burst waveforms of the same run), because the motional branch of the element builds its current over about 145 ns.
 
 ### Output stage tuning
 
@@ -38,8 +38,8 @@ Cp2 is 9.1 pF of MIM (five 30 um by 30 um units). The M2 drain junction adds abo
 
 | Run | Command | Result |
 |---|---|---|
-| Burst with EN just after a TRIG falling edge, tt | `make burst-en-falling` | every figure that a row reads equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
-| TRIG stuck high, then low, after pulse 16, ff_hot and ss_cold | `make trig-stuck` | drain at most 8.99 V; stuck high draws 22.6 mA from VDD1 and stuck low 43.6 mA from VDD2 at ff_hot |
+| Burst with EN just after a TRIG falling edge, tt, schematic | `make burst-en-falling` | every figure that a row reads equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
+| TRIG stuck high, then low, after pulse 16, ff_hot and ss_cold, schematic | `make trig-stuck` | drain at most 8.99 V; stuck high draws 22.6 mA from VDD1 and stuck low 43.6 mA from VDD2 at ff_hot |
 
 The figures of the stuck-trigger runs are tabulated in doc/design_review.rst.
 
