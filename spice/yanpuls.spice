@@ -12,6 +12,11 @@ xtrig TRIG FIRE G1 VDDL VSS trig_buffer
 xdriver G1 D1 VSS driver_stage
 xoutput D1 D2 PD VSS output_core
 
+* runs between the blocks and to the pads, outside the drawn core
+cwire_d1 D1 VSS 30f
+cwire_d2 D2 VSS 40f
+cwire_pd PD VSS 20f
+
 * headers, clamps and level shifter
 xpower WAKE PD LX1 LX2 VDDL VDD1 VDD2 VSS power_down
 

@@ -30,16 +30,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 
 C {lab_pin.sym} 0 -30 0 1 {name=l5 lab=D1}
 C {lab_pin.sym} 0 30 0 1 {name=l6 lab=VSS}
 T {cp1: 3 pF, twice the m2 gate, so the gate's nonlinearity moves the d1 resonance little} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1
-W=1
-L=7
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 0 0 0 {name=R1
+L=10.2
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l7 lab=D1}
 C {lab_pin.sym} 200 30 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l9 lab=VSS}
-T {r1: 2.6 kohm dc path for d1, damps the first swing after wake under 5 v at ff_hot} 140 50 0 0 0.2 0.2 {}
+T {r1: 2.6 kohm at the kit's 1.41 um width, dc path for d1, damps the first swing after wake under 5 v at ff_hot} 140 50 0 0 0.2 0.2 {}
 C {capa.sym} -200 200 0 0 {name=C2 m=1 value=20f}
 C {lab_pin.sym} -200 170 0 1 {name=l10 lab=G1}
 C {lab_pin.sym} -200 230 0 1 {name=l11 lab=VSS}

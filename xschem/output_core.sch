@@ -70,13 +70,3 @@ C {lab_pin.sym} 380 0 0 0 {name=l12 lab=PD}
 C {lab_pin.sym} 420 30 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l14 lab=VSS}
 T {m4 gate clamp: holds m2 off against the driver choke current} 340 90 0 0 0.2 0.2 {}
-C {capa.sym} -200 200 0 0 {name=C3 m=1 value=60f}
-C {lab_pin.sym} -200 170 0 1 {name=l15 lab=D2}
-C {lab_pin.sym} -200 230 0 1 {name=l16 lab=VSS}
-C {capa.sym} 0 200 0 0 {name=C4 m=1 value=50f}
-C {lab_pin.sym} 0 170 0 1 {name=l17 lab=D1}
-C {lab_pin.sym} 0 230 0 1 {name=l18 lab=VSS}
-C {capa.sym} 200 200 0 0 {name=C5 m=1 value=30f}
-C {lab_pin.sym} 200 170 0 1 {name=l19 lab=PD}
-C {lab_pin.sym} 200 230 0 1 {name=l20 lab=VSS}
-T {wire-load estimates: d2 and d1 cross the core to their pads, pd runs along both clamps} -220 260 0 0 0.2 0.2 {}
