@@ -31,13 +31,14 @@ test: sequencer
 	$(MAKE) sequencer-check
 
 # figures of one burst at tt, and the plot of the README
-burst-tt: netlists sequencer
+burst-tt: netlists sequencer layout
 	signoff sim signoff/yanpuls.toml burst --corner tt --samples 0
 	python3 -m measure.plot build/signoff/yanpuls.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
-burst-en-falling: netlists sequencer
+burst-en-falling: netlists sequencer layout
 	signoff sim signoff/yanpuls.toml burst_en_falling --corner tt --samples 0
 
-trig-stuck: netlists sequencer
+trig-stuck: netlists sequencer layout
 	signoff sim signoff/yanpuls.toml trig_stuck --corner ff_hot --samples 0
+	signoff sim signoff/yanpuls.toml trig_stuck --corner ff_cold --samples 0
 	signoff sim signoff/yanpuls.toml trig_stuck --corner ss_cold --samples 0

@@ -27,6 +27,19 @@ COLUMNS = (
     "i(vmotion)",
 )
 
+# the re-clamp alone, for a bench that drops EN in the middle of a burst
+RECLAMP_COLUMNS = (
+    "time",
+    "v(en)",
+    "v(xdut.g1)",
+    "v(xdut.pd)",
+    "v(lx1)",
+    "v(lx2)",
+    "v(vddl)",
+    "v(vdd2)",
+    "i(lchoke2)",
+)
+
 SUPPLIES = (
     ("v(vddl)", "i(vsupl)"),
     ("v(vdd1)", "i(vsup1)"),
@@ -50,6 +63,8 @@ FIGURES = (
     ("lx1_ripple", "v", "largest"),
     ("lx2_ripple", "v", "largest"),
     ("drain_at_turn_on", "v", "largest"),
+    ("lx1_min", "v", "least"),
+    ("lx2_min", "v", "least"),
 )
 
 
@@ -176,6 +191,14 @@ def drain_at_turn_on(wave, start, end, threshold):
     return float(np.max(wave.value_at("v(d2)", turn_on)))
 
 
+def lx_minima(wave, clamp, end):
+    # from the re-clamp to the next EN edge, where the headers are open and the chokes still carry current
+    return {
+        "lx1_min": wave.minimum("v(lx1)", clamp, end),
+        "lx2_min": wave.minimum("v(lx2)", clamp, end),
+    }
+
+
 def average_power(wave, voltage, current, start, end):
     time, (volts, amps) = wave.window(start, end, voltage, current)
     return time_average(time, -volts * amps)
@@ -240,6 +263,7 @@ def measure_burst(wave, start, end, settings):
     trigger_rises = logic_edges(wave, "v(trig)")
 
     return {
+        **lx_minima(wave, clamp, end),
         "duty": duty,
         "fired_pulses": int(len(gate_rises)),
         "element_peak": float(amplitudes.min()),
@@ -300,6 +324,37 @@ def burst_figures(wave, settings):
     return figures
 
 
+def reclamp_figures(wave):
+    lx1 = []
+    lx2 = []
+    currents = []
+    for start, end in split_bursts(wave):
+        label = f"burst at {start:.9g} s"
+        gate_rises = inside(logic_edges(wave, "v(xdut.g1)"), start, end)
+        gate_falls = inside(logic_edges(wave, "v(xdut.g1)", rising=False), start, end)
+        if len(gate_rises) == 0:
+            raise MeasureError(f"{label}: no fired pulse")
+        if len(gate_falls) == 0 or gate_falls[-1] < gate_rises[-1]:
+            raise MeasureError(f"{label}: no re-clamp, G1 is still high at {end:.9g} s")
+        clamp = float(gate_falls[-1])
+
+        pd_rises = crossings(wave.time, wave["v(xdut.pd)"], 0.5 * wave["v(vdd2)"])
+        pd_rises = inside(pd_rises, gate_rises[-1], end)
+        if len(pd_rises) == 0:
+            raise MeasureError(f"{label}: PD never rises after the last pulse")
+
+        minima = lx_minima(wave, clamp, end)
+        lx1.append(minima["lx1_min"])
+        lx2.append(minima["lx2_min"])
+        currents.append(1e3 * float(wave.value_at("i(lchoke2)", pd_rises[0])))
+
+    return [
+        ("lx1_min_v", min(lx1)),
+        ("lx2_min_v", min(lx2)),
+        ("choke2_at_clamp_ma", max(currents)),
+    ]
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.burst",
@@ -310,6 +365,11 @@ def parse_arguments(argv):
     parser.add_argument("--rm", type=float, default=2000.0)
     parser.add_argument("--pulses", type=int, default=32)
     parser.add_argument("--turn-on", type=float, default=1.0)
+    parser.add_argument(
+        "--reclamp",
+        action="store_true",
+        help="only the LX minima and the Ldc2 current at the re-clamp",
+    )
     arguments = parser.parse_args(argv)
     if arguments.frequency <= 0 or arguments.rm <= 0 or arguments.pulses <= 0:
         parser.error("--frequency, --rm and --pulses must be positive")
@@ -326,6 +386,8 @@ def main(argv=None):
     )
 
     def compute():
+        if arguments.reclamp:
+            return reclamp_figures(read_waveform(resolve(arguments.file), RECLAMP_COLUMNS))
         wave = read_waveform(resolve(arguments.file), COLUMNS)
         return burst_figures(wave, settings)
 

@@ -51,6 +51,8 @@ def test_worst_figures(case):
     assert close(figures["efficiency_pct"], min(first["efficiency_pct"], second["efficiency_pct"]))
     for name in ("drain_peak_v", "gate_peak_v", "supply_power_mw", "lx1_ripple_v", "lx2_ripple_v", "drain_at_turn_on_v"):
         assert close(figures[name], max(first[name], second[name])), name
+    for name in ("lx1_min_v", "lx2_min_v"):
+        assert close(figures[name], min(first[name], second[name])), name
     assert figures["delay_ns"] == pytest.approx(0.5 * (first["delay_ns"] + second["delay_ns"]), abs=0.3)
     assert figures["wake_cycles"] == 8
     assert figures["fired_pulses"] == 32
@@ -71,7 +73,7 @@ def test_per_burst_figures(case):
         assert figures[f"fired_pulses_{suffix}"] == spec["pulses"]
         assert figures[f"wake_cycles_{suffix}"] == WAKE[spec["tau_cycles"]]
         assert figures[f"delay_{suffix}_ns"] == pytest.approx(target["delay_ns"], abs=0.3)
-        for name in ("element_peak", "drain_peak", "gate_peak", "lx1_ripple", "lx2_ripple", "drain_at_turn_on"):
+        for name in ("element_peak", "drain_peak", "gate_peak", "lx1_ripple", "lx2_ripple", "drain_at_turn_on", "lx1_min", "lx2_min"):
             assert close(figures[f"{name}_{suffix}_v"], target[f"{name}_v"]), name
         assert close(figures[f"efficiency_{suffix}_pct"], target["efficiency_pct"])
         assert close(figures[f"supply_power_{suffix}_mw"], target["supply_power_mw"])
@@ -228,3 +230,72 @@ def test_duty_of_next_burst_before_its_enable_is_left_out(tmp_path):
     figures = figures_of(path)
     assert figures["duty_d45_pct"] == pytest.approx(45.0, abs=0.05)
     assert figures["duty_d55_pct"] == pytest.approx(55.0, abs=0.05)
+
+
+def test_lx_dip_before_reclamp_is_left_out():
+    time = np.linspace(0.0, 100e-9, 1001)
+    lx = np.where((time > 20e-9) & (time < 30e-9), -2.0, 2.2)
+    lx[time > 60e-9] = -0.4
+    wave = Waveform(time, {"v(lx1)": lx, "v(lx2)": 0.5 * lx})
+    minima = burst.lx_minima(wave, 50e-9, 100e-9)
+    assert minima["lx1_min"] == pytest.approx(-0.4)
+    assert minima["lx2_min"] == pytest.approx(-0.2)
+
+
+def reclamp_file(directory, **options):
+    return synthetic.write_table(directory / "en_drop.dat", synthetic.reclamp_waveforms(**options))
+
+
+def reclamp_of(path):
+    return dict(burst.reclamp_figures(read_waveform(path, burst.RECLAMP_COLUMNS)))
+
+
+@pytest.mark.parametrize("lx1, lx2", [(-0.2, -0.45), (-0.45, -0.2)])
+def test_reclamp_figures(tmp_path, lx1, lx2):
+    figures = reclamp_of(reclamp_file(tmp_path, lx1_dip=lx1, lx2_dip=lx2, current=19e-3))
+    assert set(figures) == {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma"}
+    assert close(figures["lx1_min_v"], lx1)
+    assert close(figures["lx2_min_v"], lx2)
+    # the current falls 2 mA a ns, so another edge than the PD rise reads far off
+    assert figures["choke2_at_clamp_ma"] == pytest.approx(19.0, abs=0.05)
+
+
+def test_reclamp_without_pd_rise_fails(tmp_path):
+    with pytest.raises(MeasureError, match="PD never rises"):
+        reclamp_of(reclamp_file(tmp_path, pd_rise=False))
+
+
+def test_reclamp_without_pulses_fails(tmp_path):
+    columns = synthetic.reclamp_waveforms()
+    columns["v(xdut.g1)"] = np.zeros_like(columns["time"])
+    path = synthetic.write_table(tmp_path / "en_drop.dat", columns)
+    with pytest.raises(MeasureError, match="no fired pulse"):
+        reclamp_of(path)
+
+
+def test_reclamp_cli(tmp_path):
+    path = reclamp_file(tmp_path, lx1_dip=-0.25, lx2_dip=-0.4)
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.burst", "--file", str(path), "--reclamp"],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+    )
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(printed) == {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma"}
+    assert float(printed["lx2_min_v"]) == pytest.approx(-0.4, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["column", "garbled"])
+def test_reclamp_broken_files_fail(tmp_path, monkeypatch, capsys, damage):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    path = reclamp_file(tmp_path)
+    lines = path.read_text().splitlines()
+    if damage == "column":
+        lines[0] = lines[0].replace("i(lchoke2)", "i(lchoke1)")
+    else:
+        lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert burst.main(["--file", str(path), "--reclamp"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "measure.burst: error:" in output.err

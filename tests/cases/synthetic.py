@@ -47,6 +47,8 @@ FIRST = dict(
     supply_currents=(50e-6, 0.4e-3, 0.9e-3),
     lx1_ripple=0.10,
     lx2_ripple=0.40,
+    lx1_dip=-0.30,
+    lx2_dip=-0.90,
 )
 
 SECOND = dict(
@@ -62,7 +64,13 @@ SECOND = dict(
     supply_currents=(50e-6, 0.5e-3, 1.0e-3),
     lx1_ripple=0.15,
     lx2_ripple=0.30,
+    lx1_dip=-0.60,
+    lx2_dip=-0.40,
 )
+
+# the LX nodes ring below ground for a few periods once the headers open at the re-clamp
+DIP_DELAY = 0.2 * PERIOD
+DIP_WIDTH = 3 * PERIOD
 
 
 def ramps(time, rises, falls):
@@ -108,6 +116,11 @@ def layout(bursts, duties):
         )
         cycle += pulses + TAIL_CYCLES
     return plans, cycle
+
+
+def dip(time, clamp, least):
+    phase = np.clip((time - clamp - DIP_DELAY) / DIP_WIDTH, 0, 1)
+    return least * np.sin(np.pi * phase)
 
 
 def burst_waveforms(bursts, duties=(0.45, 0.55), seed=7, lead=0):
@@ -163,8 +176,12 @@ def burst_waveforms(bursts, duties=(0.45, 0.55), seed=7, lead=0):
         for index, value in enumerate(burst["supply_currents"]):
             currents[index][active] = -value
         ripple = np.sin(2 * np.pi * time / PERIOD + 0.3)
-        lx1[active] += 0.5 * burst["lx1_ripple"] * ripple[active] - 0.02
-        lx2[active] += 0.5 * burst["lx2_ripple"] * ripple[active] - 0.05
+        powered = (time >= plan["enable"]) & (time < plan["clamp"] + DIP_DELAY)
+        lx1[powered] += 0.5 * burst["lx1_ripple"] * ripple[powered] - 0.02
+        lx2[powered] += 0.5 * burst["lx2_ripple"] * ripple[powered] - 0.05
+        clamped = (time >= plan["clamp"] + DIP_DELAY) & (time < end)
+        lx1[clamped] = dip(time[clamped], plan["clamp"], burst["lx1_dip"])
+        lx2[clamped] = dip(time[clamped], plan["clamp"], burst["lx2_dip"])
 
     return {
         "time": time,
@@ -206,9 +223,46 @@ def expected(burst, duty):
         "delay_ns": 1e9 * (burst["delay_cycles"] % 1) * PERIOD,
         "lx1_ripple_v": burst["lx1_ripple"],
         "lx2_ripple_v": burst["lx2_ripple"],
+        "lx1_min_v": burst["lx1_dip"],
+        "lx2_min_v": burst["lx2_dip"],
         "drain_at_turn_on_v": turn_on,
         "drain_profile": drains,
         "gate_profile": gates,
+    }
+
+
+def reclamp_waveforms(lx1_dip=-0.2, lx2_dip=-0.35, current=19e-3, pulses=12, pd_rise=True):
+    # EN falls in the middle of pulse N; G1 drops with it and PD rises 2 ns later
+    stop = (pulses + 14) * PERIOD
+    time = np.linspace(0.0, stop, int(stop / PERIOD * SAMPLES_PER_PERIOD) + 1)
+    enable = 2.1 * PERIOD
+    fired = (np.arange(pulses) + 4.5) * PERIOD
+    drop = fired[-1] + 0.3 * PERIOD
+    clamp = drop + 2e-9
+
+    gate = VDDL * ramps(time, fired, np.append(fired[:-1] + 0.45 * PERIOD, drop))
+    pd = VDD2 * (1 - ramps(time, [enable + 1.6 * PERIOD], [clamp if pd_rise else math.inf]))
+
+    # the Ldc2 current falls through the clamp edge, so only the PD crossing reads current
+    slope = -2e-3 / 1e-9
+    choke = current + slope * (time - clamp)
+
+    lx1 = np.full_like(time, VDD1)
+    lx2 = np.full_like(time, VDD2)
+    clamped = time >= drop + DIP_DELAY
+    lx1[clamped] = dip(time[clamped], drop, lx1_dip)
+    lx2[clamped] = dip(time[clamped], drop, lx2_dip)
+
+    return {
+        "time": time,
+        "v(en)": VDDL * ramps(time, [enable], [drop]),
+        "v(xdut.g1)": gate,
+        "v(xdut.pd)": pd,
+        "v(lx1)": lx1,
+        "v(lx2)": lx2,
+        "v(vddl)": np.full_like(time, VDDL),
+        "v(vdd2)": np.full_like(time, VDD2),
+        "i(lchoke2)": choke,
     }
 
 
