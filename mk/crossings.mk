@@ -1,11 +1,11 @@
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_rc_low ss_hot_rc_low ff_cold_rc_high ff_hot_rc_high
-CROSSINGS_LIMITS := signoff/yanpuls.limits.toml signoff/output_core.limits.toml
+CROSSINGS_LIMITS := signoff/yanpuls.limits.toml signoff/yanpuls.toml signoff/output_core.limits.toml
 CROSSINGS_BUILD := $(BUILD)/crossings
 MISMATCH_BUILD := $(BUILD)/mismatch_ss_cold
 CROSSINGS_JOBS := 3
 
 # benches at the crossings; core is defined in signoff/crossings.toml
-CROSSING_BENCHES := burst standby powerup core
+CROSSING_BENCHES := burst en_drop standby powerup core
 
 empty :=
 space := $(empty) $(empty)
