@@ -89,6 +89,51 @@ Second review
      - Not built yet. The routed sequencer's kit cells must sit on VDDL as transistors in the standby and powerup decks, with EN and TRIG low, and their current must enter the printed figures.
      - Listed as sequencer_leakage in the pending list.
 
+Review of the first cut
+-----------------------
+
+The first cut's figures and waveforms were reviewed by reading only, on the parts still to build. Findings 10 and 11 come from the first cut's waveforms at ff_hot and from runs at ff and 0 C. Findings 13 to 15 belong to the model and the sequencer's benches, which are not built yet, so their rows give the rule that those benches must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 10
+     - ff_hot is not the drain-peak corner. At ff, 0 C and the highest supplies the output stage loses least, and the first cut's drain reached 9.15 V against 9.05 V at ff_hot.
+     - medium
+     - Corner ff_cold added to the corners of every row.
+     - Every row at ff_cold. Row drain_peak on the extracted core: FF_COLD_DRAIN V at ff_cold. Row core_drain_peak at ff_cold: CORE_FF_COLD V.
+   * - 11
+     - LX nodes ring below ground at re-clamp. The headers open while D2 is clamped, so the LX decap and the choke current ring through Ldc2 (257 ohm). With EN falling as M2 turns off, LX2 reached -2.87 V at tt and -4.29 V at ff_cold, and the pads' ESD diodes would conduct.
+     - medium
+     - nFET clamps of 200 um from LX1 and LX2 to VSS, each on its own gate, which turns on only after its header has turned off and turns off at wake before PD falls. They take 30 mA at -0.5 V at ss_cold. The HP1 gate pull-up was widened to 300 um, so that HP1 turns off within 15 ns at ss_cold. The note on the LX clamps has the sizes and the shoot-through check.
+     - Rows lx1_reclamp and lx2_reclamp (burst) and lx1_en_drop and lx2_en_drop (bench en_drop, EN falling 2 ns before a TRIG rising edge mid-burst, with 17 to 22 mA in Ldc2), at least -0.5 V at every corner. Worst: LX2_EN_DROP V in en_drop at ff_hot.
+   * - 12
+     - HP1 on whenever VDD2 is absent, because PD from a VDD2 buffer sits at 0 V.
+     - high on paper
+     - Already built. The inverter that drives the HP1 gate sits on VDD1 and takes PDB, the VDD2-domain complement of PD, so a missing VDD2 reads as clamped.
+     - Row powerup, window with VDD2 at 0: POWERUP_WORST uA worst over the corners.
+   * - 13
+     - Pulses counted at the element cannot tell N from N+1, because the element rings on after the last pulse (81, 66 and 54 % of steady) and overshoots 1.8 times at start-up.
+     - medium
+     - Rule for the sequencer's bench, not built yet: count gated pulses at G1 and drain pulses at D2, time the re-clamp on PD, and use the element only for amplitude and for N = 0.
+     - Pending: sequencer bench around the model, with N = 0, 1, 2, 32 and 63 and EN falling mid-burst.
+   * - 14
+     - A model without the M2 gate load detunes the driver. The M2 gate is about 1.4 pF beside 3 pF of Cp1, so without it D1 rings 1.21 times faster and peaks about 21 % higher.
+     - medium
+     - Rule for the model, not built yet: each smooth switch carries a gate charge Qg(Vgs, Vds) with its gate-drain part, taken from a block run at the same corner, and the model bench prints the D1 peak of both the model and the transistors beside model_error_pct.
+     - Pending: model bench at every corner.
+   * - 15
+     - The transistor-level sequencer makes the standby and powerup decks long, at several hundred kit transistors against about 80 in the chain.
+     - low
+     - Rule for the sequencer's leakage, not built yet: the transistor sequencer sits only in the short standby and powerup decks, which keep their own coarse step outside the pulses, and each deck's CPU time is recorded.
+     - Pending: sequencer_leakage. CPU time of the standby and powerup decks to be recorded with it.
+
 Found while designing
 ---------------------
 
@@ -121,6 +166,21 @@ Found while designing
      - medium
      - The duty is taken between a burst's EN edge and its re-clamp, and the compensation is removed.
      - Test test_duty_of_next_burst_before_its_enable_is_left_out.
+   * - E
+     - R1 was drawn in the schematic at W = 1 um, which is none of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85 and 5.73 um).
+     - low
+     - R1 is res_high_po_1p41 with L = 10.2 um, 2.60 kohm at tt as before.
+     - Row gate_peak: 4.95 V at ff_hot and 4.93 V at ff_cold on the schematic core, against 4.97 V at ff_hot before, from ``signoff sim signoff/yanpuls.toml burst --corner C --samples 0``.
+   * - F
+     - output_core held ideal wire-load capacitors (60 fF on D2, 50 fF on D1, 30 fF on PD), which LVS refuses and which the drawn core would carry twice.
+     - low
+     - The core's own wiring comes from the extraction (780 fF in all, 621 fF of it from D2 to VSS). The runs between the blocks and to the pads stay as estimates in the assembly (30 fF on D1, 40 fF on D2, 20 fF on PD).
+     - Row core_drain_peak and every row of the pulser on the extracted core.
+   * - G
+     - At the crossing ff_cold_rc_high the element envelope swings back to 0.897 of steady at cycle 17, after its start-up overshoot, so the burst counts 19 wake cycles in the 45 % burst. At the sign-off corners the same cycle sits at 0.905 to 0.911.
+     - medium
+     - Not mended yet. A soft start of the output stage would also slow the rise to 90 %, which now comes through the overshoot. The note on the wake undershoot has the figures.
+     - ``make crossings`` (doc/crossings.md). Listed as crossing_wake in the pending list.
 
 TRIG stuck after pulse 16
 -------------------------
