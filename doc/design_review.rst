@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases. Both rounds are kept below with what the design does about each case and the run that covers it. Figures are from the schematic (xschem leaf cells, kit standard cells around the sequencer, the sequencer in d_cosim) and come from ``signoff run signoff/yanpuls.toml`` as .ci/run calls it on a clean clone of commit 8c527e2, unless another run is named.
+The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, and a review of the first cut added findings 10 to 15. All three rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit a24f0fb, with the drawn output core extracted and the other blocks as schematics, unless another run is named.
 
 First review
 ------------
@@ -19,47 +19,47 @@ First review
      - Output stage sized with infinite-choke constants: Cp2 4.2 pF, Ldc2 4.1 uH, R 210 ohm gives ωCp·R = 0.18. Tuned for zero-voltage switching the drain reaches 11.0 to 11.8 V at ff_hot; detuned below 10 V, M2 hard-switches 4 to 7 V.
      - high
      - Finite-feed point with the real device. Cp2 is 9.1 pF of MIM plus about 0.35 pF of M2 drain junction and 0.3 pF of pad and wiring, 9.7 pF in all. Ldc2 1.78 uH puts ω²·Ldc2·Cp2 at 0.745, the match and the inductor losses present about 227 ohm (ωCp2·R = 0.46), and L0 2.8 uH leaves X = 0.5 R.
-     - Row drain_peak: 9.05 V at ff_hot, 45 % burst. The burst prints the drain at M2 turn-on: 0.26 V at 45 % and 1.70 V at 55 % duty at tt.
+     - Row drain_peak: 8.79 V at ff_cold, 45 % burst. The burst prints the drain at M2 turn-on: 0.39 V at 45 % and 1.46 V at 55 % duty at tt.
    * - 2
      - Element budget counted only the network loss. With a 67 % chain at 2.0 V the element gets 5.1 to 5.4 V.
      - high
      - Budget from the power in Rm with every loss. The burst runs from power-down at the lowest supplies.
-     - Row element_peak: 6.44 V at ss_hot and 6.48 V at ss_cold.
+     - Row element_peak: 6.38 V at ss_hot and 6.43 V at ss_cold.
    * - 3
      - Wake budget missed the half cycle between WAKE and the first gated edge. EN just after a rising edge gives 10.06 cycles.
      - high
      - Synchronizer on the rising then the falling edge of TRIG. The first fired edge comes 2.0 periods after EN at worst.
-     - Row wake: 5 cycles at tt, ss_cold and ss_hot, 4 at ff_hot. Row wake_mismatch: 5 cycles in all 8 samples at ss_cold. ``make burst-en-falling`` (EN just after a falling edge, tt): 5 cycles.
+     - Row wake: 5 cycles at every corner. Row wake_mismatch: 5 cycles in all 8 samples at ss_cold. ``make burst-en-falling`` (EN just after a falling edge, tt): 5 cycles.
    * - 4
      - First gate swing after wake overshoots, because Ldc1 enters its first on-phase at 0 mA instead of about -2 mA. 5.2 to 5.7 V at ff_hot.
      - high
      - R1 lowered from 5.4 to 2.6 kohm, which damps the first swing. The first swing is 1.29 times the steady one at ff_hot. The tuning attempts are kept in the note on output tuning.
-     - Row gate_peak: 4.97 V at ff_hot, first swing of the 55 % burst. The burst prints the gate peak of pulses 1 to 12.
+     - Row gate_peak: 4.94 V at ff_hot, first swing of the 55 % burst. The burst prints the gate peak of pulses 1 to 12.
    * - 5
      - Drain overshoot at start-up. With X = 1.15 R the element overshoots 1.37 times and the drain 1.15 times steady.
      - high
      - X = 0.5 R. The drain peak is judged over the whole burst.
-     - Row drain_peak. At ff_hot the drain peaks at pulse 8 with 9.05 V against 8.89 V at pulse 12.
+     - Row drain_peak. At ff_cold the drain peaks at pulse 9 with 8.79 V against 8.61 V at pulse 12.
    * - 6
      - TRIG stopping while EN is high is never re-clamped. Stuck high: drain past 10 V. Stuck low: about 40 mA from VDD2 at ff_hot until EN falls.
      - high
      - Input rules in the pin table of the README (duty 45 to 55 %, TRIG runs until one cycle after the N-th pulse, EN low while VDDL ramps). A missing-edge watchdog is later work.
-     - ``make trig-stuck`` at ff_hot and ss_cold, figures in the table below. The drain stays under 10 V in both cases, and stuck low draws 43.6 mA from VDD2 at ff_hot.
+     - ``make trig-stuck`` at ss_cold, ff_hot and ff_cold, figures in the table below. The drain stays under 10 V in every case, and stuck low draws 46.8 mA from VDD2 at ff_cold.
    * - 7
      - VDD2 absent leaves HP1 on, so HP1 and the clamps pass 0.3 mA through R1, or 27 mA if G1 idles high.
      - medium
      - The inverter that drives the HP1 gate sits on VDD1 and takes PDB, which is low without VDD2, so HP1 is off. G1 is low whenever FIRE is low.
-     - Row powerup, window with VDD2 at 0: at most 0.03 uA over the corners.
+     - Row powerup, window with VDD2 at 0: at most 0.068 uA over the corners.
    * - 8
      - Standby cannot see the sequencer. With TRIG running the flops draw 17 to 19 uA, and d_cosim reports none of it.
      - medium
      - Power-down is defined with TRIG low. The sequencer's transistors are not in the standby bench yet (second review, case 3).
-     - Row standby with TRIG low: 0.0047 uA at ff_hot, without the sequencer's flops. Listed as open.
+     - Row standby with TRIG low: 0.0066 uA at ff_hot, without the sequencer's flops. Listed as open.
    * - 9
      - LX decaps too small for the choke ripple and the kick.
      - low
      - 27 pF of MIM on each LX. The LX1 ripple meets the 0.1 V p-p budget of the plan. LX2 reads 0.106 V at ff_hot, and 20 % more decap did not move it, because HP2 and the VDD2 pin carry the ripple current. No row reads the ripple.
-     - The burst prints both ripples: LX1 0.070 V at ss_cold, LX2 0.106 V at ff_hot. The kick when EN falls with the chokes carrying their burst current was run once on the power-down block bench (benches/power_down_block.sp) at tt: LX1 falls to -0.66 V and LX2 to -1.42 V.
+     - The burst prints both ripples: LX1 0.078 V at ff_cold, LX2 0.105 V at ff_hot. The kick when EN falls with the chokes carrying their burst current is finding 11 below.
 
 Second review
 -------------
@@ -107,17 +107,17 @@ The first cut's figures and waveforms were reviewed by reading only, on the part
      - ff_hot is not the drain-peak corner. At ff, 0 C and the highest supplies the output stage loses least, and the first cut's drain reached 9.15 V against 9.05 V at ff_hot.
      - medium
      - Corner ff_cold added to the corners of every row.
-     - Every row at ff_cold. Row drain_peak on the extracted core: FF_COLD_DRAIN V at ff_cold. Row core_drain_peak at ff_cold: CORE_FF_COLD V.
+     - Every row at ff_cold. Row drain_peak on the extracted core: 8.79 V at ff_cold, the highest of the five corners. Row core_drain_peak at ff_cold: 8.96 V.
    * - 11
      - LX nodes ring below ground at re-clamp. The headers open while D2 is clamped, so the LX decap and the choke current ring through Ldc2 (257 ohm). With EN falling as M2 turns off, LX2 reached -2.87 V at tt and -4.29 V at ff_cold, and the pads' ESD diodes would conduct.
      - medium
      - nFET clamps of 200 um from LX1 and LX2 to VSS, each on its own gate, which turns on only after its header has turned off and turns off at wake before PD falls. They take 30 mA at -0.5 V at ss_cold. The HP1 gate pull-up was widened to 300 um, so that HP1 turns off within 15 ns at ss_cold. The note on the LX clamps has the sizes and the shoot-through check.
-     - Rows lx1_reclamp and lx2_reclamp (burst) and lx1_en_drop and lx2_en_drop (bench en_drop, EN falling 2 ns before a TRIG rising edge mid-burst, with 17 to 22 mA in Ldc2), at least -0.5 V at every corner. Worst: LX2_EN_DROP V in en_drop at ff_hot.
+     - Rows lx1_reclamp and lx2_reclamp (burst) and lx1_en_drop and lx2_en_drop (bench en_drop, EN falling 2 ns before a TRIG rising edge mid-burst, with 17 to 22 mA in Ldc2), at least -0.5 V at every corner. Worst: -0.32 V on LX2 in en_drop at ff_hot.
    * - 12
      - HP1 on whenever VDD2 is absent, because PD from a VDD2 buffer sits at 0 V.
      - high on paper
      - Already built. The inverter that drives the HP1 gate sits on VDD1 and takes PDB, the VDD2-domain complement of PD, so a missing VDD2 reads as clamped.
-     - Row powerup, window with VDD2 at 0: POWERUP_WORST uA worst over the corners.
+     - Row powerup, window with VDD2 at 0: 0.068 uA worst over the corners.
    * - 13
      - Pulses counted at the element cannot tell N from N+1, because the element rings on after the last pulse (81, 66 and 54 % of steady) and overshoots 1.8 times at start-up.
      - medium
@@ -185,7 +185,7 @@ Found while designing
 TRIG stuck after pulse 16
 -------------------------
 
-``make trig-stuck`` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after.
+``make trig-stuck`` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after. The figures come from ``make trig-stuck`` on commit b433e97, with the drawn output core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -193,27 +193,36 @@ TRIG stuck after pulse 16
    * - Figure
      - ss_cold
      - ff_hot
+     - ff_cold
    * - Stuck high, highest gate D1 (V)
-     - 2.20
-     - 2.12
+     - 2.25
+     - 2.18
+     - 2.17
    * - Stuck high, highest drain D2 (V)
-     - 6.24
-     - 8.99
+     - 6.04
+     - 8.44
+     - 8.48
    * - Stuck high, VDD1 current (mA)
      - 9.49
-     - 22.6
+     - 22.7
+     - 24.5
    * - Stuck high, drain after EN falls (V)
-     - 0.22
-     - 0.18
+     - 0.12
+     - 0.13
+     - 0.11
    * - Stuck low, highest gate D1 (V)
      - 2.99
-     - 3.56
+     - 3.55
+     - 3.55
    * - Stuck low, highest drain D2 (V)
-     - 6.14
-     - 7.58
+     - 5.96
+     - 7.29
+     - 7.79
    * - Stuck low, VDD2 current (mA)
      - 15.3
-     - 43.6
+     - 44.0
+     - 46.8
    * - Stuck low, drain after EN falls (V)
-     - 0.30
-     - 0.65
+     - 0.20
+     - 0.25
+     - 0.25

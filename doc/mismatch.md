@@ -10,11 +10,13 @@ The target runs `signoff sim signoff/yanpuls.toml burst --corner ss_cold --sampl
 
 ## Results
 
-The run below is `make mismatch-ss-cold`, started on 2026-12-22 at 19:48 UTC and finished 14 min 38 s later on three cores. The tree was commit 322b593 with uncommitted changes in measure/burst.py, signoff/yanpuls.toml, signoff/yanpuls.limits.toml, spice/yanpuls.spice, xschem/driver_stage.sch and xschem/output_core.sch, with power_down.sch as committed (before the LX clamp change). Every block is the schematic. The standard deviation is that of the 30 samples (n - 1).
+The run below is `make mismatch-ss-cold`, started on 2026-12-22 at 20:30 UTC and finished 31 min 49 s later on three cores, beside other runs. The tree was commit b433e97 with only doc/crossings.md and doc/mismatch.md uncommitted. The output core is its drawn layout, extracted, and every other block is the schematic. The standard deviation is that of the 30 samples (n - 1).
 
 | Figure | Nominal | Samples | Mean | Standard deviation | Least | Most |
 |---|---|---|---|---|---|---|
 | wake_cycles | 5 | 30 | 5 | 0 | 5 | 5 |
-| delay_ns | 15.4 | 30 | 15.403 | 0.00542 | 15.394 | 15.415 |
+| delay_ns | 15.676 | 30 | 15.678 | 0.00582 | 15.665 | 15.695 |
 
-All 30 samples ran and printed their figures. Every sample wakes in 5 cycles in both the 45 % and the 55 % burst, against the row's 10, so no sample fails. The delay moves by 21 ps from the least to the most, which is small against its 0.85 ns spread over the corner crossings (doc/crossings.md), so the delay spread is set by process, supply and temperature rather than by matching.
+All 30 samples ran and printed their figures. Every sample wakes in 5 cycles, against the row's 10, so no sample fails. The delay moves by 30 ps from the least to the most, which is small against its 0.80 ns spread over the corner crossings (doc/crossings.md), so the delay spread is set by process, supply and temperature rather than by matching.
+
+Wake counts the last cycle whose element amplitude is under 90 % of steady, and in the 45 % burst the envelope swings back to about 0.905 of steady at cycle 17 at this corner (note on the wake undershoot). Mismatch did not move that cycle under 0.9 in any sample.
