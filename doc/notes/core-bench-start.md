@@ -1,10 +1,10 @@
 # Core bench started from a false operating point
 
-The first version of the core bench (benches/core.sp) held LX1 and LX2 at their supplies and PD low from time zero. Its drain peaked at 13.2 V at tt and 13.4 V at ff_cold, against 7.7 V and 8.8 V in the burst.
+The first version of the core bench (benches/core.sp) held LX1 and LX2 at their supplies and PD low from time zero. Its drain peaked at 13.2 V at tt, against 7.7 V in the burst.
 
 ## Cause
 
-With FIRE high and TRIG low at the operating point, M1 is off, so D1 sits at VDD1 and M2 is on. Ldc2 then carries its full DC current, VDD2 over the choke's series resistance (about 180 mA at tt), and the first trigger turns M2 off against that current. Moving PD and the supplies to one cycle before the first trigger still left 37 mA in Ldc2 by then, and the drain reached 10.5 V at tt.
+With FIRE high and TRIG low at the operating point, M1 is off, so D1 sits at VDD1 and M2 is on. Ldc2 then carries its full DC current, VDD2 over the choke's series resistance (about 180 mA at tt), and the first trigger turns M2 off against that current. Moving PD and the supplies to one cycle before the first trigger still let Ldc2 build up about 37 mA before that trigger, and the drain reached 10.5 V at tt and 13.4 V at ff_cold.
 
 ## Fix
 
