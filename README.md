@@ -12,7 +12,7 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, the runs between the blocks and to the pads are wire-load estimates in the assembly, the sequencer's pin buffers are kit standard cells, and the sequencer itself runs in d_cosim. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit a24f0fb (2026-12-22), whose circuits, benches and measurements are those described here. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, the runs between the blocks and to the pads are wire-load estimates in the assembly, the sequencer's pin buffers are kit standard cells, and the sequencer itself runs in d_cosim. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit a24f0fb (2026-12-22), whose circuits, benches and measurements are those described here, and .ci/run on a clean clone of 6547b0a printed the same values. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every f
 | Trigger to peak delay (ns) | spread at most 1 (stretch) | 14.99 | 15.68 | 15.68 | 14.49 | 14.47 |
 | LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.06 | -0.05 | -0.05 | -0.05 |
 | LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.10 | -0.13 | -0.12 | -0.10 |
-| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.01 | -0.03 | -0.02 | -0.00 | -0.00 |
+| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.009 | -0.031 | -0.019 | -0.004 | -0.005 |
 | LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.32 | -0.27 |
 | Core bench drain peak (V) | at most 10.0 | 7.67 | 6.53 | 6.48 | 8.89 | 8.96 |
 
