@@ -5,7 +5,10 @@
 
 * ldc2 puts w^2.ldc2.cp2 at 0.745 on the 9.7 pf of cp2, and lres leaves x = 0.5 r
 .param lchoke1=5.2u lchoke2=1.78u
-.param lres=2.8u cres=10.3p
+
+* lres is 4.0 uh rather than 2.8 uh, at the same excess reactance, to damp the
+* element's envelope swing-back after its start-up overshoot
+.param lres=4.0u cres=6.73p
 .param lmatch=2.85u cmatch=5.5p
 
 .subckt pin pad board
