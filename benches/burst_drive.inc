@@ -2,6 +2,7 @@
 * burst.sp and burst_en_falling.sp, which set enphase
 
 .include ../spice/yanpuls.spice
+.include ../spice/sequencer.spice
 .include board.sp
 
 .param tcycle={1/fop} tedge=0.4n

@@ -1,6 +1,7 @@
 * yanpuls with EN falling as the output switch turns off, when Ldc2 carries its largest current
 
 .include ../spice/yanpuls.spice
+.include ../spice/sequencer.spice
 .include board.sp
 
 .param tcycle={1/fop} tedge=0.4n

@@ -1,6 +1,7 @@
 * yanpuls power-down current after a two-pulse burst
 
 .include ../spice/yanpuls.spice
+.include ../spice/sequencer_gates.spice
 .include board.sp
 
 .param tcycle={1/fop} tedge=0.4n
@@ -35,6 +36,7 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 set num_threads=1
 save v(vddl) v(vdd1) v(vdd2) i(vsupl) i(vsup1) i(vsup2)
 tran 50p 2.45u 0 1n
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(vddl) v(vdd1) v(vdd2) i(vsupl) i(vsup1) i(vsup2)

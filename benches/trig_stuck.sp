@@ -1,6 +1,7 @@
 * yanpuls with TRIG stopping in the middle of a burst: stuck high, then stuck low
 
 .include ../spice/yanpuls.spice
+.include ../spice/sequencer.spice
 .include board.sp
 
 .param tcycle={1/fop} tedge=0.4n

@@ -1,10 +1,11 @@
 * yanpuls transmit pulser, one element
 
-.include sequencer.spice
+* every deck includes a sequencer_io of its own: spice/sequencer.spice (d_cosim)
+* or spice/sequencer_gates.spice (the routed netlist as kit cells)
 
 .subckt yanpuls TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 VDDL VDD1 VDD2 VSS LX1 LX2 D1 D2
 
-* burst sequencer with its kit-cell pin buffers
+* burst sequencer with its pin buffers
 xsequencer TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 WAKE FIRE VDDL VSS sequencer_io
 
 * class e chain

@@ -1,0 +1,445 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from .waveform import MeasureError, crossings, read_waveform
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FREQUENCY = 33e6
+PERIOD = 1.0 / FREQUENCY
+START = 150e-9
+EDGE = 0.4e-9
+EN_DELAY = 1e-9
+GAP_CYCLES = 3
+TAIL_CYCLES = 3
+ZERO_CYCLES = 8
+
+# a G1 edge belongs to the TRIG edge that it follows within this time
+MATCH_TIME = 0.25 * PERIOD
+WIDTH_TOLERANCE = 1e-9
+
+# PD must rise within this time of the TRIG falling edge that ends the last
+# pulse, or of EN falling, because M2 turns on at that edge and holds the drain low
+RECLAMP_BOUND = 5e-9
+CLAMP_BOUND = 5e-9
+
+# a drain pulse is D2 above VDD2 while TRIG is high. The bump at clamp release,
+# the ring after M2 turns on and the ring after EN falls stay in the low phase.
+DRAIN_PULSE = 1.0
+DRAIN_CLAMPED = 0.5
+
+# element, in V: the specification's peak, and the swing allowed with NB = 0
+ELEMENT_MIN = 5.5
+ELEMENT_QUIET = 0.1
+STEADY_CYCLES = 10
+
+COLUMNS = ("time", "v(trig)", "v(en)", "v(xdut.g1)", "v(xdut.pd)", "v(d2)", "v(elem)")
+
+
+@dataclass(frozen=True)
+class Burst:
+    count: int
+    cut: int = 0
+    phase: str = "rise"
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    bursts: tuple
+
+
+CASES = (
+    Case("n0", (Burst(0),)),
+    Case("n1", (Burst(1),)),
+    Case("n2", (Burst(2),)),
+    Case("en_after_fall", (Burst(2, phase="fall"),)),
+    Case("n32", (Burst(32),)),
+    Case("n63", (Burst(63),)),
+    Case("en_drop", (Burst(32, cut=6),)),
+    Case("en_again", (Burst(3), Burst(3))),
+)
+
+
+@dataclass(frozen=True)
+class Scheduled:
+    case: str
+    burst: Burst
+    enable: float
+    disable: float
+
+
+def schedule(cases=CASES):
+    """EN edges of every burst, in seconds. Rising edge j of TRIG is at START + j*PERIOD."""
+    planned = []
+    edge = 2
+    for case in cases:
+        for burst in case.bursts:
+            offset = 0.5 if burst.phase == "fall" else 0.0
+            enable = START + (edge + offset) * PERIOD + EN_DELAY
+            if burst.cut:
+                # a quarter period into the pulse that EN cuts
+                disable = START + (edge + 1 + burst.cut + 0.25) * PERIOD
+                cycles = 1 + burst.cut
+            elif burst.count:
+                cycles = 1 + burst.count + TAIL_CYCLES
+                disable = START + (edge + cycles) * PERIOD + EN_DELAY
+            else:
+                cycles = ZERO_CYCLES
+                disable = START + (edge + cycles) * PERIOD + EN_DELAY
+            planned.append(Scheduled(case.name, burst, enable, disable))
+            edge += cycles + GAP_CYCLES
+    stop = START + (edge + 1) * PERIOD
+    return planned, stop
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value}" for time, value in points)
+
+
+def stimulus(planned):
+    """PWL sources of EN and NB, driven from 50 ohm. NB changes only while EN is low."""
+    enable = [(0.0, 0)]
+    bits = [[(0.0, 0)] for _ in range(6)]
+    for item in planned:
+        enable += [(item.enable, 0), (item.enable + EDGE, "{vdd}")]
+        enable += [(item.disable, "{vdd}"), (item.disable + EDGE, 0)]
+        change = item.enable - PERIOD
+        for bit in range(6):
+            level = "{vdd}" if item.burst.count >> bit & 1 else 0
+            previous = bits[bit][-1][1]
+            if level != previous:
+                bits[bit] += [(change, previous), (change + EDGE, level)]
+    lines = [f"ven en_s 0 pwl({pwl(enable)})", "ren en_s en_b 50"]
+    for bit in range(6):
+        lines += [f"vnb{bit} nb{bit}_s 0 pwl({pwl(bits[bit])})", f"rnb{bit} nb{bit}_s nb{bit}_b 50"]
+    return "\n".join(lines) + "\n"
+
+
+def edges(wave, name, level, rising=True):
+    return crossings(wave.time, wave[name], level, rising)
+
+
+def drain_cycles(time, values, rises, falls, level):
+    """Indices of the TRIG cycles in which the drain rises above level while TRIG is high."""
+    found = []
+    for index, rise in enumerate(rises):
+        ends = falls[falls > rise]
+        if len(ends) == 0:
+            break
+        inside = (time >= rise) & (time <= ends[0])
+        if np.any(values[inside] >= level):
+            found.append(index)
+    return found
+
+
+def cycle_amplitudes(wave, name, start, cycles):
+    amplitudes = []
+    for cycle in range(cycles):
+        begin = start + cycle * PERIOD
+        amplitudes.append(0.5 * wave.peak_to_peak(name, begin, begin + PERIOD))
+    return np.array(amplitudes)
+
+
+@dataclass
+class Levels:
+    vddl: float
+    vdd2: float
+
+
+def check_burst(wave, item, window_end, levels):
+    """Failures of one burst, as text. Counting runs from EN rising to window_end."""
+    failures = []
+    burst = item.burst
+    logic = 0.5 * levels.vddl
+
+    def fail(text):
+        failures.append(f"{item.case}: {text}")
+
+    enables = edges(wave, "v(en)", logic)
+    enables = enables[(enables > item.enable - PERIOD / 4) & (enables < item.enable + PERIOD / 4)]
+    if len(enables) != 1:
+        raise MeasureError(f"{wave.source}: EN of {item.case} does not rise once near {item.enable:.4e} s")
+    enable = enables[0]
+    disables = edges(wave, "v(en)", logic, rising=False)
+    disables = disables[(disables > enable) & (disables < window_end)]
+    if len(disables) != 1:
+        raise MeasureError(f"{wave.source}: EN of {item.case} does not fall once")
+    disable = disables[0]
+
+    trig_rises = edges(wave, "v(trig)", logic)
+    trig_falls = edges(wave, "v(trig)", logic, rising=False)
+    before = np.flatnonzero(trig_rises < enable)
+    if len(before) == 0:
+        raise MeasureError(f"{wave.source}: no TRIG edge before EN of {item.case}")
+    last = before[-1]
+    falls_before = trig_falls[trig_falls < enable]
+    after_fall = len(falls_before) > 0 and falls_before[-1] > trig_rises[last]
+    if after_fall != (burst.phase == "fall"):
+        raise MeasureError(f"{wave.source}: EN of {item.case} is not in the {burst.phase} phase of TRIG")
+
+    # gated pulses, each matched to the TRIG edge it passed
+    g1_rises = edges(wave, "v(xdut.g1)", logic)
+    g1_falls = edges(wave, "v(xdut.g1)", logic, rising=False)
+    g1_rises = g1_rises[(g1_rises > enable) & (g1_rises < window_end)]
+    passed = []
+    for rise in g1_rises:
+        index = np.flatnonzero((trig_rises <= rise) & (trig_rises > rise - MATCH_TIME))
+        if len(index) == 0:
+            fail(f"G1 rises at {rise:.4e} s with no TRIG edge before it")
+        else:
+            passed.append(int(index[-1]))
+    expected = burst.cut or burst.count
+    wanted = list(range(last + 2, last + 2 + expected))
+    if passed != wanted:
+        fail(f"G1 passes {len(passed)} pulses on TRIG edges {offsets(passed, last)}, "
+             f"expected {expected} on {offsets(wanted, last)}")
+
+    # full width, so no runt, except the pulse that EN cuts
+    for rise in g1_rises:
+        if burst.cut and rise < disable < rise + PERIOD / 2:
+            continue
+        fall = g1_falls[g1_falls > rise]
+        trig = trig_rises[trig_rises <= rise].max()
+        trig_fall = trig_falls[trig_falls > trig]
+        if len(fall) == 0 or len(trig_fall) == 0:
+            fail(f"G1 pulse at {rise:.4e} s does not end")
+            continue
+        width, high = fall[0] - rise, trig_fall[0] - trig
+        if abs(width - high) > WIDTH_TOLERANCE:
+            fail(f"G1 pulse at {rise:.4e} s is {width * 1e9:.2f} ns wide, TRIG {high * 1e9:.2f} ns")
+
+    # drain pulses, on the same TRIG cycles as the gated pulses
+    time, (drain,) = wave.window(enable, window_end, "v(d2)")
+    cycles = drain_cycles(time, drain, trig_rises, trig_falls, DRAIN_PULSE * levels.vdd2)
+    # the pulse that EN cuts may end before the drain rises above VDD2
+    if cycles != wanted and not (burst.cut and cycles == wanted[:-1]):
+        fail(f"D2 pulses in {len(cycles)} cycles, TRIG edges {offsets(cycles, last)}, "
+             f"expected {expected} on {offsets(wanted, last)}")
+
+    # clamp release and re-clamp
+    pd_level = 0.5 * levels.vdd2
+    releases = edges(wave, "v(xdut.pd)", pd_level, rising=False)
+    releases = releases[(releases > enable) & (releases < window_end)]
+    clamps = edges(wave, "v(xdut.pd)", pd_level)
+    clamps = clamps[(clamps > enable) & (clamps < window_end)]
+    reclamp = None
+    if burst.count == 0:
+        if len(releases) or len(clamps) or wave.minimum("v(xdut.pd)", enable, window_end) < pd_level:
+            fail("PD moves with NB = 0")
+    elif len(releases) != 1 or len(clamps) != 1:
+        fail(f"PD falls {len(releases)} and rises {len(clamps)} times, expected once each")
+    else:
+        opening = trig_falls[(trig_falls > trig_rises[last + 1])][0]
+        first = trig_rises[last + 2]
+        if not opening < releases[0] < first:
+            fail(f"PD falls at {releases[0]:.4e} s, outside {opening:.4e} to {first:.4e} s")
+        if burst.cut:
+            reference, bound = disable, CLAMP_BOUND
+        else:
+            final = trig_rises[last + 1 + burst.count]
+            reference, bound = trig_falls[trig_falls > final][0], RECLAMP_BOUND
+        reclamp = clamps[0] - reference
+        if not 0 < reclamp <= bound:
+            fail(f"PD rises {reclamp * 1e9:.2f} ns after its edge, bound 0 to {bound * 1e9:.1f} ns")
+        elif not burst.cut:
+            held = wave.maximum("v(d2)", clamps[0] + PERIOD, window_end)
+            if held > DRAIN_CLAMPED * levels.vdd2:
+                fail(f"D2 reaches {held:.2f} V after the re-clamp")
+
+    # immediate clamp on EN low
+    if burst.cut and wave.value_at("v(xdut.g1)", disable + CLAMP_BOUND) > logic:
+        fail(f"G1 is still high {CLAMP_BOUND * 1e9:.1f} ns after EN falls")
+
+    # element, for amplitude only
+    if burst.count == 0:
+        swing = wave.peak_to_peak("v(elem)", enable, window_end)
+        if swing > ELEMENT_QUIET:
+            fail(f"element swings {swing:.3f} V with NB = 0")
+    elif burst.count >= 32 and not burst.cut:
+        final = trig_rises[last + 1 + burst.count]
+        amplitude = cycle_amplitudes(wave, "v(elem)", final - (STEADY_CYCLES - 1) * PERIOD, STEADY_CYCLES).min()
+        if amplitude < ELEMENT_MIN:
+            fail(f"element amplitude {amplitude:.2f} V before the re-clamp, at least {ELEMENT_MIN} V")
+    return failures, reclamp
+
+
+def offsets(indices, last):
+    if not indices:
+        return "none"
+    shifted = [index - last for index in indices]
+    if shifted == list(range(shifted[0], shifted[0] + len(shifted))):
+        return f"{shifted[0]} to {shifted[-1]}" if len(shifted) > 1 else f"{shifted[0]}"
+    return ", ".join(map(str, shifted))
+
+
+def check_run(wave, planned, levels):
+    failures = []
+    reclamps = []
+    for position, item in enumerate(planned):
+        window_end = planned[position + 1].enable if position + 1 < len(planned) else wave.end
+        found, reclamp = check_burst(wave, item, window_end, levels)
+        failures += found
+        if reclamp is not None:
+            reclamps.append(reclamp)
+    return failures, reclamps
+
+
+def read_levels(header):
+    text = Path(header).read_text(errors="replace")
+    found = {}
+    for name in ("vdd", "vdd2"):
+        values = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", text)
+        if not values:
+            raise MeasureError(f"{header}: no .param {name}")
+        found[name] = float(values[-1])
+    return Levels(found["vdd"], found["vdd2"])
+
+
+def assembly(chain):
+    text = (ROOT / "spice" / "yanpuls.spice").read_text()
+    if chain == "model":
+        for cell in ("driver_stage", "output_core"):
+            text, count = re.subn(rf"(?m)^(x\S+ .*) {cell}\s*$", rf"\1 {cell}_model", text)
+            if count != 1:
+                raise MeasureError(f"spice/yanpuls.spice: {count} instances of {cell}, expected 1")
+    return text
+
+
+def cosim_wrapper(folder):
+    """The d_cosim sequencer with its image linked into the run folder, since
+    ngspice lowers the case of a path in sim_args."""
+    image = ROOT / "build" / "sequencer" / "sequencer.vvp"
+    if not image.is_file():
+        raise MeasureError(f"{image}: not built (make sequencer)")
+    link = folder / "sequencer_image.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(image)
+    text = (ROOT / "spice" / "sequencer.spice").read_text()
+    text, count = re.subn(r"\$ROOT/build/sequencer/sequencer\.vvp", f"./{link.name}", text)
+    if count != 1:
+        raise MeasureError("spice/sequencer.spice: the d_cosim image path is not found once")
+    return text
+
+
+def simulation_errors(text):
+    pattern = re.compile(r"(?im)^\s*(error\b|fatal\b).*|timestep too small.*|simulation\(s\) aborted.*|"
+                         r"unable to open input file.*|no such command.*")
+    return [match.group(0).strip() for match in pattern.finditer(text)]
+
+
+def run_chain(folder, header, netlist, chain, model_lines, control_lines, step):
+    planned, stop = schedule()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "assembly.spice").write_text(assembly(chain))
+    (folder / "sequencer.spice").write_text(cosim_wrapper(folder))
+    (folder / "stimulus.spice").write_text(stimulus(planned))
+    template = Template((ROOT / "benches" / "sequencer" / "chain.sp").read_text())
+    deck = template.substitute(
+        header=header, netlist=netlist, model=model_lines, control=control_lines, root=ROOT, period=f"{PERIOD:.9e}",
+        edge=f"{EDGE:.3e}", start=f"{START:.3e}", stop=f"{stop:.6e}", step=step,
+    )
+    (folder / "chain.sp").write_text(deck)
+    (folder / "sequencer.dat").unlink(missing_ok=True)
+    with open(folder / "chain.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "chain.log").read_text(errors="replace")
+    errors = simulation_errors(text)
+    if done.returncode or errors:
+        raise MeasureError(f"{folder}/chain.log: ngspice exit {done.returncode}: {'; '.join(errors[:2])}")
+    times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    wave = read_waveform(folder / "sequencer.dat", COLUMNS)
+    return wave, planned, float(times[-1]) if times else None
+
+
+def reset_test(image):
+    image = Path(image)
+    if not image.is_file():
+        raise MeasureError(f"{image}: not built")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    found = re.findall(r"(?m)^unknown_outputs = (\d+)$", done.stdout)
+    if done.returncode or len(found) != 1:
+        raise MeasureError(f"{image.name}: exit {done.returncode}, {len(found)} results: {done.stdout[-300:]}")
+    return int(found[0])
+
+
+RESET_IMAGES = (
+    ROOT / "build" / "sequencer" / "sequencer_reset_tb.vvp",
+    ROOT / "build" / "flow" / "sequencer_reset_gl.vvp",
+)
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.sequencer",
+        description="Self-checking bench of the burst sequencer around the chain, and its reset tests.",
+    )
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--chain", choices=("model", "transistors"), default="model")
+    parser.add_argument("--step", default="0.25n")
+    arguments = parser.parse_args(argv)
+    for name in ("dir", "header", "netlist"):
+        if not getattr(arguments, name):
+            parser.error(f"--{name} is needed outside signoff")
+    return arguments
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        unknown = sum(reset_test(image) for image in RESET_IMAGES)
+        folder = Path(arguments.dir)
+        model_lines, control_lines = "", ""
+        if arguments.chain == "model":
+            model_lines, control_lines = model_setup(folder, arguments.header, arguments.netlist)
+        levels = read_levels(arguments.header)
+        wave, planned, cpu = run_chain(folder, arguments.header, arguments.netlist, arguments.chain,
+                                       model_lines, control_lines, arguments.step)
+        failures, reclamps = check_run(wave, planned, levels)
+    except MeasureError as error:
+        print(f"measure.sequencer: error: {error}", file=sys.stderr)
+        return 1
+    for failure in failures:
+        print(f"miss {failure}", file=sys.stderr)
+    print(f"failures = {len(failures)}")
+    print(f"unknown_outputs = {unknown}")
+    if reclamps:
+        print(f"reclamp_delay_ns = {1e9 * max(reclamps):.4g}")
+    if cpu is not None:
+        print(f"chain_cpu_s = {cpu:.4g}")
+    return 0
+
+
+def model_setup(folder, header, netlist):
+    """Fit the chain model at the corner of the header, as the model bench does, and
+    return its deck lines and control lines."""
+    osdi = ROOT / "build" / "model" / "switch.osdi"
+    if not osdi.is_file():
+        raise MeasureError(f"{osdi}: not built (make model)")
+    folder = folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    with open(folder / "characterise.log", "w") as log:
+        done = subprocess.run([sys.executable, "-m", "model.characterise", str(folder)], cwd=ROOT,
+                              env=environment, stdout=log, stderr=subprocess.STDOUT)
+    parameters = folder / "model_params.spice"
+    if done.returncode or not parameters.is_file():
+        raise MeasureError(f"{folder}/characterise.log: the model fit failed (exit {done.returncode})")
+    lines = f".include {parameters}\n.include {ROOT / 'model' / 'cells.spice'}"
+    # gear, since trapezoidal steps ring in the pin networks of the board
+    control = f"pre_osdi {osdi}\noption method=gear"
+    return lines, control
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+* the routed sequencer as kit cells, from make flow. Its own buf_2 cells sit on every pin.
+
+.include ../build/flow/sequencer.spice
+
+.subckt sequencer_io TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 WAKE FIRE VDDL VSS
+xcore EN FIRE TRIG WAKE VSS VDDL NB0 NB1 NB2 NB3 NB4 NB5 sequencer
+.ends sequencer_io

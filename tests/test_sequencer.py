@@ -1,0 +1,122 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from cases import sequencer as cases  # noqa: E402
+from cases import synthetic  # noqa: E402
+from measure import sequencer  # noqa: E402
+from measure.waveform import MeasureError, read_waveform  # noqa: E402
+
+LEVELS = sequencer.Levels(cases.VDDL, cases.VDD2)
+
+
+def measured(tmp_path, **slips):
+    planned, stop = sequencer.schedule()
+    path = synthetic.write_table(tmp_path / "sequencer.dat", cases.ideal(planned, stop, **slips))
+    wave = read_waveform(path, sequencer.COLUMNS)
+    return sequencer.check_run(wave, planned, LEVELS)
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    return measured(tmp_path_factory.mktemp("clean"))
+
+
+def test_ideal_sequence_passes(clean):
+    failures, reclamps = clean
+    assert failures == []
+    assert len(reclamps) == 8
+    assert max(reclamps) == pytest.approx(cases.PD_DELAY, abs=0.05e-9)
+
+
+def test_extra_pulse_counts_in_every_burst(tmp_path):
+    failures, _ = measured(tmp_path, extra_pulse=1)
+    missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
+    assert missed == {"n1", "n2", "en_after_fall", "n32", "n63", "en_drop", "en_again"}
+    assert any(failure.startswith("n32: D2 pulses in 33 cycles") for failure in failures)
+
+
+def test_reclamp_on_rising_edge_fails(tmp_path):
+    failures, reclamps = measured(tmp_path, clamp_on_rise=True)
+    late = [failure for failure in failures if "PD rises" in failure]
+    assert len(late) == 7
+    assert max(reclamps) == pytest.approx(0.5 * sequencer.PERIOD + cases.PD_DELAY, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("step", [0.15e-9, -0.15e-9])
+def test_latest_reclamp_in_either_order(tmp_path, step):
+    failures, reclamps = measured(tmp_path, delay_step=step)
+    assert failures == []
+    planned, _ = sequencer.schedule()
+    delays = [cases.PD_DELAY + step * position for position, item in enumerate(planned) if item.burst.count]
+    assert reclamps == pytest.approx(delays, abs=0.05e-9)
+    assert max(reclamps) == pytest.approx(max(delays), abs=0.05e-9)
+
+
+def test_runt_pulse_fails(tmp_path):
+    failures, _ = measured(tmp_path, runt=True)
+    assert any("n32" in failure and "wide" in failure for failure in failures)
+
+
+def test_element_swing_without_pulses_fails(tmp_path):
+    failures, _ = measured(tmp_path, element_swing=True)
+    assert [failure for failure in failures if failure.startswith("n0:")] == [
+        next(failure for failure in failures if failure.startswith("n0:"))
+    ]
+    assert "element swings" in next(failure for failure in failures if failure.startswith("n0:"))
+
+
+def test_drain_counts_high_phases_only():
+    period = 10.0
+    time = np.linspace(0.0, 50.0, 5001)
+    rises = period * np.arange(5)
+    falls = rises + 0.5 * period
+    # pulses in the high phases of cycles 1 and 3, a larger bump in the low phase of cycle 2
+    values = np.zeros_like(time)
+    for start, peak in ((10.5, 6.0), (30.5, 3.0), (26.0, 9.0)):
+        inside = (time >= start) & (time < start + 3.0)
+        values[inside] = peak * np.sin(np.pi * (time[inside] - start) / 3.0)
+    assert sequencer.drain_cycles(time, values, rises, falls, level=2.2) == [1, 3]
+    assert sequencer.drain_cycles(time, values, rises, falls, level=4.0) == [1]
+
+
+def test_stimulus_sets_nb_before_each_enable():
+    planned, _ = sequencer.schedule()
+    text = sequencer.stimulus(planned)
+    assert text.count("pwl(") == 7
+    assert "rnb5 nb5_s nb5_b 50" in text
+    n63 = next(item for item in planned if item.case == "n63")
+    assert n63.disable - n63.enable == pytest.approx((1 + 63 + sequencer.TAIL_CYCLES) * sequencer.PERIOD)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        read_waveform(tmp_path / "sequencer.dat", sequencer.COLUMNS)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "sequencer.dat"
+    path.write_text(" time v(trig)\n 0.0 zero\n")
+    with pytest.raises(MeasureError):
+        read_waveform(path, sequencer.COLUMNS)
+
+
+def test_enable_that_never_rises_fails(tmp_path):
+    planned, stop = sequencer.schedule()
+    columns = cases.ideal(planned, stop)
+    columns["v(en)"] = np.zeros_like(columns["time"])
+    path = synthetic.write_table(tmp_path / "sequencer.dat", columns)
+    wave = read_waveform(path, sequencer.COLUMNS)
+    with pytest.raises(MeasureError, match="does not rise once"):
+        sequencer.check_run(wave, planned, LEVELS)
+
+
+def test_reset_result_must_be_printed_once(tmp_path):
+    with pytest.raises(MeasureError, match="not built"):
+        sequencer.reset_test(tmp_path / "absent.vvp")

@@ -25,7 +25,7 @@ The gate opens at the falling edge of `trig` after `en_sampled` is set, unless `
 
 ## Co-simulation
 
-`make sequencer` compiles `rtl/sequencer.sv` with Icarus Verilog into `build/sequencer/sequencer.vvp`, the image that the ngspice `d_cosim` model loads through `ivlng`. Only the design goes into the image, because the Icarus shim connects to the first top-level module it finds. The subcircuit `sequencer_io` in `spice/sequencer.spice` places a `sky130_fd_sc_hd__buf_1` on every input pin and a `sky130_fd_sc_hd__buf_4` on WAKE and FIRE, so kit cells drive and load the analog side. Vector `nb` is connected to `d_cosim` most significant bit first, which is the bit order the Icarus shim expects.
+`make sequencer` compiles `rtl/sequencer.sv` with Icarus Verilog into `build/sequencer/sequencer.vvp`, the image that the ngspice `d_cosim` model loads through `ivlng`. Only the design goes into the image, because the Icarus shim connects to the first top-level module it finds. The subcircuit `sequencer_io` in `spice/sequencer.spice` places a `sky130_fd_sc_hd__buf_1` on every input pin and a `sky130_fd_sc_hd__buf_4` on WAKE and FIRE, so kit cells drive and load the analog side. Vector `nb` is connected to `d_cosim` most significant bit first, which is the bit order the Icarus shim expects. The assembly spice/yanpuls.spice does not include a sequencer, so each deck includes this one or the routed netlist of the note "Sequencer through the stock flow", which has the same subcircuit name and ports.
 
 | Model | Setting | Reason |
 | --- | --- | --- |
@@ -43,7 +43,62 @@ The first cosim run with EN low from time zero and TRIG idle never opened the ga
 
 ## Verification
 
-`make sequencer-check` runs `tests/sequencer_tb.sv`. It covers power-up with TRIG idle, bursts of 0, 1, 2, 3, 7, 32, 62 and 63 pulses with EN after a rising and after a falling edge, an abort by EN low in the middle of a pulse and a burst after the abort. It fails on any x or z on WAKE or FIRE, on an output change while TRIG is high and EN is high, and after 2000 trigger periods. It exits non-zero on any failure.
+`make sequencer-check` runs `tests/sequencer_tb.sv` and the reset test. The testbench covers power-up with TRIG idle, bursts of 0, 1, 2, 3, 7, 32, 62 and 63 pulses with EN after a rising and after a falling edge, an abort by EN low in the middle of a pulse and a burst after the abort. It fails on any x or z on WAKE or FIRE, on an output change while TRIG is high and EN is high, and after 2000 trigger periods. It exits non-zero on any failure.
+
+### Reset test
+
+`tests/sequencer_reset_tb.sv` starts three sequencers with unknown flops, then takes EN low and runs a burst of 3 with WAKE and FIRE watched at every edge. It prints `unknown_outputs = N`, the number of x or z values seen on WAKE or FIRE from 5 ns after EN falls.
+
+| Case | EN at time zero | TRIG before EN falls |
+| --- | --- | --- |
+| en high, trig idle | high | idle |
+| en high, trig running | high | two cycles |
+| en unknown | x | two cycles |
+
+With EN high from time zero the simulation-only block that clears the flops does nothing, so only the reset can clear them. The test stops with an error if WAKE and FIRE are already known just before EN falls in those two cases, because the case would then prove nothing. `make sequencer` builds the test on the RTL, and `make flow` builds it on the routed netlist with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`). Both print `unknown_outputs = 0`. A copy of the RTL without the reset of `wake` printed 10.
+
+### Self-checking bench
+
+The bench `sequencer` of signoff/yanpuls.toml runs `python3 -m measure.sequencer`. It runs both reset tests, fits the smooth-switch model of the chain at the corner of the run (`python3 -m model.characterise`), and simulates every case below in one ngspice run of benches/sequencer/chain.sp. The assembly is spice/yanpuls.spice with driver_stage and output_core replaced by driver_stage_model and output_core_model, so the trigger buffer, the power-down block and the pin cells stay transistors and the sequencer runs in d_cosim. TRIG runs at 33 MHz and 50 % duty from 50 ohm throughout, and EN and NB come from 50 ohm with 0.4 ns edges. NB changes one period before EN rises, while EN is low. EN rises 1 ns after a TRIG edge.
+
+| Case | NB | EN | Checked |
+| --- | --- | --- | --- |
+| n0 | 0 | after a rising edge, high for 8 cycles | no G1 or D2 pulse, PD stays above VDD2/2, element swing below 0.1 V peak to peak |
+| n1, n2 | 1, 2 | after a rising edge | the common checks |
+| en_after_fall | 2 | after a falling edge | the common checks |
+| n32, n63 | 32, 63 | after a rising edge | the common checks, element amplitude at least 5.5 V over the 10 cycles before the re-clamp |
+| en_drop | 32 | falls a quarter period into pulse 6 | pulses 1 to 6 only, G1 low and PD high within 5 ns of EN falling |
+| en_again | 3, then 3 | rises again 3 cycles after the first burst | the common checks on both bursts |
+
+The common checks of a burst run from its EN edge to the next case's EN edge:
+
+| Check | Rule |
+| --- | --- |
+| G1 pulses | each G1 rising edge follows a TRIG rising edge by less than a quarter period, and the edges passed are exactly the 2nd to the (N+1)th after the TRIG rising edge that precedes EN |
+| G1 width | each G1 pulse is as wide as its TRIG pulse within 1 ns, so no runt passes |
+| D2 pulses | a drain pulse is D2 above VDD2 while TRIG is high, and drain pulses fall on exactly the same TRIG cycles as the G1 pulses |
+| Clamp release | PD falls once, after the TRIG falling edge that opens the gate and before the first passed rising edge |
+| Re-clamp | PD rises once, 0 to 5 ns after the TRIG falling edge that ends the N-th pulse |
+| Clamp held | D2 stays below VDD2/2 from one period after the re-clamp |
+
+The re-clamp bound is a sixth of a period, because M2 turns on at that falling edge and the clamp must close while M2 holds the drain near 0 V. Each failed check counts once in `failures`, and the bench prints the misses on standard error. `reclamp_delay_ns` is the largest re-clamp delay of the run.
+
+Results at tt (`signoff sim signoff/yanpuls.toml sequencer --corner tt --samples 0 -j 1`, figures of the model and of the schematics around it):
+
+| Figure | Model chain | Transistor chain |
+| --- | --- | --- |
+| failures | 0 | 0 |
+| unknown_outputs | 0 | 0 |
+| reclamp_delay_ns | 2.77 | 2.78 |
+| element amplitude, n32 and n63 (V) | 7.62 | 7.62 |
+| element swing, n0 (V peak to peak) | 0.008 | 0.009 |
+| CPU time of the chain run (s) | 205 | 248 |
+
+The transistor column is the same deck run with `--chain transistors`, and its waveform was checked again after the change to the drain count described below. G1 follows TRIG by 0.30 ns and PD falls 2.24 ns after the opening TRIG edge in both.
+
+The first version counted drain pulses as excursions above VDD2/2 that fell below VDD2/5 in between, and found 2 pulses for N = 1 and 41 for N = 32 on a correct sequencer. The clamp release lifts D2 to about 2 to 2.9 V in the low phase before the first pulse, and in the early cycles D2 rings back above 1.1 V after M2 turns on. Both happen while TRIG is low, so drain pulses are now taken only while TRIG is high.
+
+### Transistor-level check of the bridges
 
 The transistor-level check drives TRIG at 33 MHz from 50 ohm with 0.3 ns edges, at tt and VDDL of 1.8 V, with `nb` = 32. WAKE is loaded with 20 fF and a `sky130_fd_sc_hd__inv_1`, and FIRE with 8 fF and one input of the `sky130_fd_sc_hd__and2_1` that forms G1. Times are taken at VDDL/2 on the pins.
 
