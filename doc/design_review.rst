@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, and a review of the first cut added findings 10 to 15. All three rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit a24f0fb, with the drawn output core extracted and the other blocks as schematics, unless another run is named.
+The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, and a review of the first cut added findings 10 to 15. All three rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit 6505a4b, with the drawn output core extracted and the other blocks as schematics, unless another run is named. In that run the standby and powerup benches hold the sequencer as its routed kit cells, and the burst benches hold it in d_cosim.
 
 First review
 ------------
@@ -18,18 +18,18 @@ First review
    * - 1
      - Output stage sized with infinite-choke constants: Cp2 4.2 pF, Ldc2 4.1 uH, R 210 ohm gives ωCp·R = 0.18. Tuned for zero-voltage switching the drain reaches 11.0 to 11.8 V at ff_hot; detuned below 10 V, M2 hard-switches 4 to 7 V.
      - high
-     - Finite-feed point with the real device. Cp2 is 9.1 pF of MIM plus about 0.35 pF of M2 drain junction and 0.3 pF of pad and wiring, 9.7 pF in all. Ldc2 1.78 uH puts ω²·Ldc2·Cp2 at 0.745, the match and the inductor losses present about 227 ohm (ωCp2·R = 0.46), and L0 2.8 uH leaves X = 0.5 R.
-     - Row drain_peak: 8.79 V at ff_cold, 45 % burst. The burst prints the drain at M2 turn-on: 0.39 V at 45 % and 1.46 V at 55 % duty at tt.
+     - Finite-feed point with the real device. Cp2 is 9.1 pF of MIM plus about 0.35 pF of M2 drain junction and 0.3 pF of pad and wiring, 9.7 pF in all. Ldc2 1.78 uH puts ω²·Ldc2·Cp2 at 0.745, the match and the inductor losses present about 227 ohm (ωCp2·R = 0.46), and L0 2.8 uH left X = 0.5 R. L0 is now 4.0 uH with 6.73 pF at the same excess reactance (case G below).
+     - Row drain_peak: 8.56 V at ff_cold, 45 % burst. The burst prints the drain at M2 turn-on: 0.44 V at 45 % and 1.35 V at 55 % duty at tt.
    * - 2
      - Element budget counted only the network loss. With a 67 % chain at 2.0 V the element gets 5.1 to 5.4 V.
      - high
      - Budget from the power in Rm with every loss. The burst runs from power-down at the lowest supplies.
-     - Row element_peak: 6.38 V at ss_hot and 6.43 V at ss_cold.
+     - Row element_peak: 6.15 V at ss_hot and 6.18 V at ss_cold.
    * - 3
      - Wake budget missed the half cycle between WAKE and the first gated edge. EN just after a rising edge gives 10.06 cycles.
      - high
      - Synchronizer on the rising then the falling edge of TRIG. The first fired edge comes 2.0 periods after EN at worst.
-     - Row wake: 5 cycles at every corner. Row wake_mismatch: 5 cycles in all 8 samples at ss_cold. ``make burst-en-falling`` (EN just after a falling edge, tt): 5 cycles.
+     - Row wake: 5 or 6 cycles at every corner. Row wake_mismatch: 6 cycles in all 8 samples at ss_cold. ``make burst-en-falling`` (EN just after a falling edge, tt): 5 cycles. The sequencer bench checks the first G1 pulse after EN at both phases.
    * - 4
      - First gate swing after wake overshoots, because Ldc1 enters its first on-phase at 0 mA instead of about -2 mA. 5.2 to 5.7 V at ff_hot.
      - high
@@ -39,7 +39,7 @@ First review
      - Drain overshoot at start-up. With X = 1.15 R the element overshoots 1.37 times and the drain 1.15 times steady.
      - high
      - X = 0.5 R. The drain peak is judged over the whole burst.
-     - Row drain_peak. At ff_cold the drain peaks at pulse 9 with 8.79 V against 8.61 V at pulse 12.
+     - Row drain_peak. At ff_cold the drain peaks at pulse 9 with 8.56 V against 8.48 V at pulse 12.
    * - 6
      - TRIG stopping while EN is high is never re-clamped. Stuck high: drain past 10 V. Stuck low: about 40 mA from VDD2 at ff_hot until EN falls.
      - high
@@ -49,16 +49,16 @@ First review
      - VDD2 absent leaves HP1 on, so HP1 and the clamps pass 0.3 mA through R1, or 27 mA if G1 idles high.
      - medium
      - The inverter that drives the HP1 gate sits on VDD1 and takes PDB, which is low without VDD2, so HP1 is off. G1 is low whenever FIRE is low.
-     - Row powerup, window with VDD2 at 0: at most 0.068 uA over the corners.
+     - Row powerup, window with VDD2 at 0: at most 0.074 uA over the corners, with the sequencer's routed cells on VDDL.
    * - 8
      - Standby cannot see the sequencer. With TRIG running the flops draw 17 to 19 uA, and d_cosim reports none of it.
      - medium
-     - Power-down is defined with TRIG low. The sequencer's transistors are not in the standby bench yet (second review, case 3).
-     - Row standby with TRIG low: 0.0066 uA at ff_hot, without the sequencer's flops. Listed as open.
+     - Power-down is defined with TRIG low. The standby and powerup benches hold the flow's routed netlist of the sequencer as kit-cell transistors on VDDL (second review, case 3).
+     - Row standby with TRIG and EN low: 0.011 uA at ff_hot, the sequencer's cells included.
    * - 9
      - LX decaps too small for the choke ripple and the kick.
      - low
-     - 27 pF of MIM on each LX. The LX1 ripple meets the 0.1 V p-p budget of the plan. LX2 reads 0.106 V at ff_hot, and 20 % more decap did not move it, because HP2 and the VDD2 pin carry the ripple current. No row reads the ripple.
+     - 27 pF of MIM on each LX. The LX1 ripple meets the 0.1 V p-p budget of the plan. LX2 reads 0.105 V at ff_hot, and 20 % more decap did not move it, because HP2 and the VDD2 pin carry the ripple current. No row reads the ripple.
      - The burst prints both ripples: LX1 0.078 V at ff_cold, LX2 0.105 V at ff_hot. The kick when EN falls with the chokes carrying their burst current is finding 11 below.
 
 Second review
@@ -86,13 +86,13 @@ Second review
    * - 3
      - d_cosim draws no supply current, so standby and powerup leave out the sequencer's leakage.
      - medium
-     - Not built yet. The routed sequencer's kit cells must sit on VDDL as transistors in the standby and powerup decks, with EN and TRIG low, and their current must enter the printed figures.
-     - Listed as sequencer_leakage in the pending list.
+     - The stock flow's routed netlist, written as SPICE of the kit cells (54 cells, 744 transistors), replaces the d_cosim sequencer in the standby and powerup decks, with EN and TRIG low in the measured windows. Both decks keep a 1 ns step outside the pulses.
+     - Rows standby (0.011 uA at ff_hot) and powerup (0.074 uA at ff_hot) at every corner.
 
 Review of the first cut
 -----------------------
 
-The first cut's figures and waveforms were reviewed by reading only, on the parts still to build. Findings 10 and 11 come from the first cut's waveforms at ff_hot and from runs at ff and 0 C. Findings 13 to 15 belong to the model and the sequencer's benches, which are not built yet, so their rows give the rule that those benches must follow.
+The first cut's figures and waveforms were reviewed by reading only, on the parts still to build. Findings 10 and 11 come from the first cut's waveforms at ff_hot and from runs at ff and 0 C. Findings 13 to 15 belong to the model and the sequencer's benches, which were built after this review to the rules in their rows.
 
 .. list-table::
    :header-rows: 1
@@ -107,32 +107,32 @@ The first cut's figures and waveforms were reviewed by reading only, on the part
      - ff_hot is not the drain-peak corner. At ff, 0 C and the highest supplies the output stage loses least, and the first cut's drain reached 9.15 V against 9.05 V at ff_hot.
      - medium
      - Corner ff_cold added to the corners of every row.
-     - Every row at ff_cold. Row drain_peak on the extracted core: 8.79 V at ff_cold, the highest of the five corners. Row core_drain_peak at ff_cold: 8.96 V.
+     - Every row at ff_cold. Row drain_peak on the extracted core: 8.56 V at ff_cold, the highest of the five corners. Row core_drain_peak at ff_cold: 8.71 V.
    * - 11
      - LX nodes ring below ground at re-clamp. The headers open while D2 is clamped, so the LX decap and the choke current ring through Ldc2 (257 ohm). With EN falling as M2 turns off, LX2 reached -2.87 V at tt and -4.29 V at ff_cold, and the pads' ESD diodes would conduct.
      - medium
      - nFET clamps of 200 um from LX1 and LX2 to VSS, each on its own gate, which turns on only after its header has turned off and turns off at wake before PD falls. They take 30 mA at -0.5 V at ss_cold. The HP1 gate pull-up was widened to 300 um, so that HP1 turns off within 15 ns at ss_cold. The note on the LX clamps has the sizes and the shoot-through check.
-     - Rows lx1_reclamp and lx2_reclamp (burst) and lx1_en_drop and lx2_en_drop (bench en_drop, EN falling 2 ns before a TRIG rising edge mid-burst, with 17 to 22 mA in Ldc2), at least -0.5 V at every corner. Worst: -0.32 V on LX2 in en_drop at ff_hot.
+     - Rows lx1_reclamp and lx2_reclamp (burst) and lx1_en_drop and lx2_en_drop (bench en_drop, EN falling 2 ns before a TRIG rising edge mid-burst, with 17 to 22 mA in Ldc2), at least -0.5 V at every corner. Worst: -0.33 V on LX2 in en_drop at ff_hot.
    * - 12
      - HP1 on whenever VDD2 is absent, because PD from a VDD2 buffer sits at 0 V.
      - high on paper
      - Already built. The inverter that drives the HP1 gate sits on VDD1 and takes PDB, the VDD2-domain complement of PD, so a missing VDD2 reads as clamped.
-     - Row powerup, window with VDD2 at 0: 0.068 uA worst over the corners.
+     - Row powerup, window with VDD2 at 0: 0.074 uA worst over the corners.
    * - 13
      - Pulses counted at the element cannot tell N from N+1, because the element rings on after the last pulse (81, 66 and 54 % of steady) and overshoots 1.8 times at start-up.
      - medium
-     - Rule for the sequencer's bench, not built yet: count gated pulses at G1 and drain pulses at D2, time the re-clamp on PD, and use the element only for amplitude and for N = 0.
-     - Pending: sequencer bench around the model, with N = 0, 1, 2, 32 and 63 and EN falling mid-burst.
+     - The sequencer's bench counts gated pulses at G1, each matched to the TRIG edge it passed, and drain pulses at D2 (D2 above VDD2 while TRIG is high), times the re-clamp on PD from the falling edge that ends pulse N, and uses the element only for amplitude (at least 5.5 V for N = 32 and 63) and for N = 0 (under 0.1 V peak to peak).
+     - Row sequencer_bench: 0 failures over N = 0, 1, 2, 32 and 63, EN just after a rising and just after a falling TRIG edge, EN falling mid-burst and EN raised again after a burst, on the model at tt. The planted logic fault (the burst closing one period late) gives 21 failures (doc/notes/sequencer-flow.md).
    * - 14
      - A model without the M2 gate load detunes the driver. The M2 gate is about 1.4 pF beside 3 pF of Cp1, so without it D1 rings 1.21 times faster and peaks about 21 % higher.
      - medium
-     - Rule for the model, not built yet: each smooth switch carries a gate charge Qg(Vgs, Vds) with its gate-drain part, taken from a block run at the same corner, and the model bench prints the D1 peak of both the model and the transistors beside model_error_pct.
-     - Pending: model bench at every corner.
+     - Each smooth switch carries a gate charge Qg(Vgs, Vds) with its gate-drain part, fitted to block runs of the cell at the same corner, and the model bench prints the D1 peak of both the model and the transistors beside model_error_pct. With the M2 gate charge set to zero the model's steady D1 peak read 11 % high at tt (doc/model.md).
+     - Row model_agreement: at most 0.18 % at every corner. Own row model_gate_drive on the D1 peak, steady and over the burst: at most 0.28 %.
    * - 15
      - The transistor-level sequencer makes the standby and powerup decks long, at several hundred kit transistors against about 80 in the chain.
      - low
-     - Rule for the sequencer's leakage, not built yet: the transistor sequencer sits only in the short standby and powerup decks, which keep their own coarse step outside the pulses, and each deck's CPU time is recorded.
-     - Pending: sequencer_leakage. CPU time of the standby and powerup decks to be recorded with it.
+     - The transistor sequencer sits only in the short standby and powerup decks, which keep a 1 ns step outside the pulses. A 5 ns step cut the standby deck's CPU time by about 30 % but moved its ff_hot figure from 0.0112 to 0.0066 uA, so the 1 ns step stays. Every other bench keeps the sequencer in d_cosim.
+     - Rows standby and powerup at every corner. Run alone with ``signoff sim``, standby took 80 to 110 s and powerup 35 to 52 s of ngspice time per corner (doc/notes/sequencer-flow.md), against about 15 s and 8 s with d_cosim.
 
 Found while designing
 ---------------------
@@ -154,13 +154,13 @@ Found while designing
    * - B
      - In the 55 % burst the drain is 1.3 to 2.3 V above ground when M2 turns on.
      - low
-     - None in this cut. Efficiency is 67.4 % or more at every corner in that burst.
+     - None. Efficiency is 67.2 % or more at every corner in that burst.
      - The burst prints drain_at_turn_on_d55_v.
    * - C
-     - The element node overshoots at start-up. Its amplitude reaches 12.1 V at tt and 13.5 V at ff_hot around the seventh cycle against a steady 7.4 V and 8.2 V, because the motional branch takes about 145 ns (2 Lm / Rm) to build its current, and until then the match sees a light load.
+     - The element node overshoots at start-up. With the series resonator at 2.8 uH its amplitude reached 12.1 V at tt and 13.5 V at ff_hot around the eighth cycle, about 1.55 times steady, because the motional branch takes about 145 ns (2 Lm / Rm) to build its current, and until then the match sees a light load. With 4.0 uH it reaches 11.1 V at tt and 12.3 V at ff_hot, about 1.47 times steady.
      - medium
      - No row of the specification bounds the element voltage. The figure goes into the datasheet.
-     - Read from the burst waveforms of the sign-off run at tt and ff_hot.
+     - Read from the burst waveforms of the sign-off run at every corner, tabulated in the datasheet's start-up section (``make datasheet-tables``).
    * - D
      - Each burst's duty was averaged over two cycles of the next burst, which was read as a stretch by the pin network, and a compensation moved both bursts 0.56 % off their duty.
      - medium
@@ -177,15 +177,15 @@ Found while designing
      - The core's own wiring comes from the extraction (780 fF in all, 621 fF of it from D2 to VSS). The runs between the blocks and to the pads stay as estimates in the assembly (30 fF on D1, 40 fF on D2, 20 fF on PD).
      - Row core_drain_peak and every row of the pulser on the extracted core.
    * - G
-     - At the crossing ff_cold_rc_high the element envelope swings back to 0.897 of steady at cycle 17, after its start-up overshoot, so the burst counts 19 wake cycles in the 45 % burst. At the sign-off corners the same cycle sits at 0.905 to 0.911.
+     - At the crossing ff_cold_rc_high the element envelope swung back to 0.897 of steady at cycle 18, after its start-up overshoot, so the burst counted 19 wake cycles in the 45 % burst. At the sign-off corners the same cycle sat at 0.905 to 0.914.
      - medium
-     - Not mended yet. A soft start of the output stage would also slow the rise to 90 %, which now comes through the overshoot. The note on the wake undershoot has the figures.
-     - ``make crossings`` (doc/crossings.md). Listed as crossing_wake in the pending list.
+     - The series resonator was raised from 2.8 uH and 10.3 pF to 4.0 uH and 6.73 pF at the same excess reactance, which damps the ring between the L-match and the motional branch. It costs about 4 % of element amplitude and 2 points of efficiency, and wake reads 6 cycles at ss_cold and ss_hot. The note on the wake undershoot has the figures.
+     - ``make crossings`` (doc/crossings.md): wake 5 cycles at every crossing, least swing-back 0.923 of steady. Least swing-back at the sign-off corners 0.932 to 0.936.
 
 TRIG stuck after pulse 16
 -------------------------
 
-``make trig-stuck`` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after. The figures come from ``make trig-stuck`` on commit b433e97, with the drawn output core extracted and the other blocks as schematics.
+``make trig-stuck`` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after. The figures come from ``make trig-stuck`` on commit de5665e, with the drawn output core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -199,30 +199,30 @@ TRIG stuck after pulse 16
      - 2.18
      - 2.17
    * - Stuck high, highest drain D2 (V)
-     - 6.04
+     - 5.98
      - 8.44
-     - 8.48
+     - 8.49
    * - Stuck high, VDD1 current (mA)
      - 9.49
      - 22.7
      - 24.5
    * - Stuck high, drain after EN falls (V)
      - 0.12
-     - 0.13
      - 0.11
+     - 0.09
    * - Stuck low, highest gate D1 (V)
      - 2.99
      - 3.55
      - 3.55
    * - Stuck low, highest drain D2 (V)
-     - 5.96
-     - 7.29
-     - 7.79
+     - 5.90
+     - 7.26
+     - 7.75
    * - Stuck low, VDD2 current (mA)
-     - 15.3
+     - 15.1
      - 44.0
      - 46.8
    * - Stuck low, drain after EN falls (V)
-     - 0.20
-     - 0.25
-     - 0.25
+     - 0.21
+     - 0.23
+     - 0.23

@@ -1,0 +1,19 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = 0
+
+[[spec]]
+name = "core_drain_peak"
+figure = "core.drain_peak_v"
+max = 10.0

@@ -1,0 +1,3 @@
+** driver_stage
+.subckt driver_stage G1 D1 VSS
+.ends

@@ -12,34 +12,45 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, the runs between the blocks and to the pads are wire-load estimates in the assembly, the sequencer's pin buffers are kit standard cells, and the sequencer itself runs in d_cosim. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit a24f0fb (2026-12-22), whose circuits, benches and measurements are those described here, and .ci/run on a clean clone of 6547b0a printed the same values. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit 6505a4b (2026-12-22), whose circuits, benches, model and measurements are those described here. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+
+<!-- generated: electrical, by make datasheet-tables (measure/datasheet.py) from build/signoff/yanpuls/spec/values.csv build/signoff/output_core/spec/values.csv; edit the generator, not this region -->
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Element peak (V) | at least 5.5 | 7.31 | 6.43 | 6.38 | 8.20 | 8.27 |
-| Drain peak (V) | at most 10.0 | 7.48 | 6.72 | 6.54 | 8.69 | 8.79 |
-| Gate peak (V) | at most 5.5 | 4.65 | 4.14 | 4.24 | 4.94 | 4.91 |
-| Efficiency (%) | at least 50 | 70.0 | 70.3 | 69.7 | 69.0 | 69.6 |
-| Wake (cycles) | at most 10 | 5 | 5 | 5 | 5 | 5 |
-| Standby (uA) | at most 1.0 | 0.0003 | 0.0001 | 0.0010 | 0.0066 | 0.0003 |
-| Power-up, worst window (uA) | at most 1.0 | 0.058 | 0.048 | 0.064 | 0.068 | 0.053 |
-| Burst power (mW) | at most 35 at tt | 22.7 | | | | |
-| Trigger to peak delay (ns) | spread at most 1 (stretch) | 14.99 | 15.68 | 15.68 | 14.49 | 14.47 |
+| Element peak (V) | at least 5.5 | 7.06 | 6.18 | 6.15 | 7.95 | 8.01 |
+| Drain peak (V) | at most 10.0 | 7.27 | 6.57 | 6.25 | 8.48 | 8.56 |
+| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.92 |
+| Efficiency (%) | at least 50 | 67.9 | 68.1 | 67.5 | 67.2 | 67.8 |
+| Wake (cycles) | at most 10 | 5 | 6 | 6 | 5 | 5 |
+| Standby (uA) | at most 1.0 | 0.0014 | 0.0009 | 0.0018 | 0.0111 | 0.0018 |
+| Power-up, worst window (uA) | at most 1.0 | 0.058 | 0.049 | 0.066 | 0.074 | 0.056 |
+| Burst power (mW) | at most 35 at tt | 21.9 | | | | |
+| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.08 | 15.76 | 15.76 | 14.57 | 14.57 |
 | LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.06 | -0.05 | -0.05 | -0.05 |
-| LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.10 | -0.13 | -0.12 | -0.10 |
+| LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.09 | -0.12 | -0.11 | -0.09 |
 | LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.009 | -0.031 | -0.019 | -0.004 | -0.005 |
-| LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.32 | -0.27 |
-| Core bench drain peak (V) | at most 10.0 | 7.67 | 6.53 | 6.48 | 8.89 | 8.96 |
+| LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.33 | -0.28 |
+| Core bench drain peak (V) | at most 10.0 | 7.44 | 6.34 | 6.30 | 8.65 | 8.71 |
+| Model against transistors, element amplitude (%) | at most 8 | 0.15 | 0.10 | 0.11 | 0.18 | 0.18 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.27 | 0.28 | 0.21 | 0.19 |
+| Sequencer bench failures | at most 0 at tt | 0 | | | | |
+| Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
+| Sequencer routing violations | at most 0 at tt | 0 | | | | |
+| Sequencer setup slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 8.79 | | | | |
+| Sequencer hold slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 0.14 | | | | |
+
+<!-- end generated: electrical -->
 
 The core bench row comes from signoff/output_core.toml, which drives the drawn core alone through the driver stage and trigger buffer (schematics) into the board network for 16 pulses at 45 % duty, starting from the clamped state. Its verdict is SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, the extraction, the row at every corner, and the planted layout fault caught by LVS. Rows marked "own row" belong to the project's configuration, not to the specification.
 
-Wake under mismatch (8 samples at ss_cold) is 5 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.21 ns misses its stretch goal, which gates nothing. The standby and power-up figures leave out the sequencer's own flops, which run in d_cosim and draw no supply current, and that gap stands in signoff/pending.
+Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.20 ns misses its stretch goal, which gates nothing. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails standby, R1 placed from the 0.35 um resistor fails gate_peak, and a burst that closes one trigger period late fails sequencer_bench.
 
-The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.6 times its steady value (12.1 V at tt, 13.5 V at ff_hot and 13.6 V at ff_cold, read from the burst waveforms of the same run), because the motional branch of the element builds its current over about 145 ns. The envelope then swings back to about 0.9 of steady around cycle 17. At the crossing ff_cold_rc_high that swing-back falls to 0.897 of steady, so wake reads 19 cycles there; the case stands in signoff/pending and is described in doc/notes/wake-undershoot.md.
+The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.5 times its steady value (11.1 V at tt and 12.5 V at ff_cold, read from the burst waveforms of the same run), because the motional branch of the element builds its current over about 145 ns. The envelope then swings back to about 0.93 of steady around cycle 19 and settles. With the series resonator at 2.8 uH that swing-back fell to 0.897 of steady at the crossing ff_cold_rc_high, where wake read 19 cycles. The resonator is now 4.0 uH with 6.73 pF at the same excess reactance, which damps the swing-back at a cost of about 4 % of element amplitude and 2 points of efficiency (doc/notes/wake-undershoot.md).
 
 ### Output stage tuning
 
-Cp2 is 9.1 pF of MIM (five 30 um by 30 um units). The M2 drain junction adds about 0.35 pF over the swing (0.42 pF at 0 V, 0.27 pF at 10 V), the pin 0.2 pF, and the drawn core's extraction 0.62 pF from D2 to VSS (0.40 pF of it extracted between the MIM plates beside the MIM devices, the rest in the D2 band), so the junction is under 4 % of the 10.3 pF on the drain. The split favours MIM, so the nonlinear junction, which shifts the tuning and raises the drain peak, is a small part of Cp2, at the price of MIM area. With Ldc2 at 1.78 uH, ω²·Ldc2·Cp2 is 0.745 on the schematic's 9.7 pF against the finite-feed point of 0.7436, and ωCp2·R is 0.46 at the 227 ohm that the match and the inductor losses present to the drain. The extracted capacitance moves both up by about 6 %. The drain peak at ff_cold read 9.17 V with the schematic core, before the LX clamps were added (`signoff sim signoff/yanpuls.toml burst --corner ff_cold --samples 0`), against 8.79 V on the extraction. The tuning attempts are in doc/notes/output-tuning.md.
+Cp2 is 9.1 pF of MIM (five 30 um by 30 um units). The M2 drain junction adds about 0.35 pF over the swing (0.42 pF at 0 V, 0.27 pF at 10 V), the pin 0.2 pF, and the drawn core's extraction 0.62 pF from D2 to VSS (0.40 pF of it extracted between the MIM plates beside the MIM devices, the rest in the D2 band), so the junction is under 4 % of the 10.3 pF on the drain. The split favours MIM, so the nonlinear junction, which shifts the tuning and raises the drain peak, is a small part of Cp2, at the price of MIM area. The model's record of the split (doc/model.md, `make model-cp2-split`) shows that with the total Cp2 at VDD2 held, even a 60 % junction share raises the steady drain peak by only 0.21 V at tt and barely moves the tuning, so at this Cp2 the split is a weak lever. With Ldc2 at 1.78 uH, ω²·Ldc2·Cp2 is 0.745 on the schematic's 9.7 pF against the finite-feed point of 0.7436, and ωCp2·R was 0.46 at the 227 ohm that the match and the inductor losses presented to the drain with the first series resonator (2.8 uH). The extracted capacitance moves both up by about 6 %. The drain peak at ff_cold read 9.17 V with the schematic core, before the LX clamps were added (`signoff sim signoff/yanpuls.toml burst --corner ff_cold --samples 0`), against 8.79 V on the extraction. The series resonator was later raised to 4.0 uH and 6.73 pF at the same excess reactance, to damp the element's envelope, and its larger loss lowered the drain peak at ff_cold to 8.56 V. The tuning attempts are in doc/notes/output-tuning.md.
 
 ### Layout
 
@@ -51,16 +62,19 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 
 | Run | Command | Result |
 |---|---|---|
-| Corner crossings (six), extracted core | `make crossings` | every row met except wake at ff_cold_rc_high (19 cycles, listed as open); tables in doc/crossings.md |
-| 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 5 cycles in every sample; delay 15.678 ns mean, 0.006 ns standard deviation; doc/mismatch.md |
-| Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.02 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
-| TRIG stuck high, then low, after pulse 16, ss_cold, ff_hot and ff_cold, extracted core | `make trig-stuck` | drain at most 8.48 V; stuck high draws 24.5 mA from VDD1 and stuck low 46.8 mA from VDD2 at ff_cold |
+| Corner crossings (six), extracted core | `make crossings` | every row met at every crossing, wake 5 cycles, least swing-back of the element envelope 0.923 of steady; tables in doc/crossings.md |
+| 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 6 cycles in every sample; delay 15.761 ns mean, 0.005 ns standard deviation; doc/mismatch.md |
+| Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
+| TRIG stuck high, then low, after pulse 16, ss_cold, ff_hot and ff_cold, extracted core | `make trig-stuck` | drain at most 8.49 V; stuck high draws 24.5 mA from VDD1 and stuck low 46.8 mA from VDD2 at ff_cold |
+| Efficiency against load, model at tt | `make model-load` | at least 57.5 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
+| Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.5 dBc (transistors -49.4 dBc), second -30.0 dBc; doc/model.md |
+| Split of Cp2 between junction and MIM, model at tt with two transistor runs | `make model-cp2-split` | a 60 % junction share at the same Cp2 raises the steady drain peak by 0.21 V; transistor runs within 0.01 V of the model; doc/model.md |
 
-The crossing, mismatch and stuck-trigger runs used commits 7796654 and b433e97, whose circuits are those of a24f0fb. The figures of the stuck-trigger runs are tabulated in doc/design_review.rst.
+The crossings ran on commit 6505a4b. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch and stuck-trigger runs used commit de5665e, and the model records the circuits of de5665e with the model of 7212444, whose circuits and model are those of 6505a4b. The figures of the stuck-trigger runs are tabulated in doc/design_review.rst and the datasheet.
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict of signoff/yanpuls.toml is SIGNOFF OPEN, with every open item in signoff/pending, and that of signoff/output_core.toml is SIGNOFF PASS. .ci/run builds the netlists, the sequencer and the layout, runs `make test`, and runs both configurations.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS on commit 6505a4b, and signoff/pending lists what is still open. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 
@@ -71,7 +85,21 @@ Run one burst at the typical corner, print its figures and redraw doc/burst_tt.p
 
     make burst-tt
 
-The tests of the measurement package and the sequencer's Icarus bench:
+Compile the Verilog-A model with OpenVAF, and take the sequencer through the stock OpenROAD flow on sky130hd (about 75 s), which also writes its routed netlist as SPICE of the kit cells for the standby and powerup benches:
+
+    make model
+    make flow
+
+The model's records at tt (efficiency against load, the spectrum of a 32-pulse burst, the split of Cp2), each printing its figures and redrawing its picture in doc/:
+
+    make model-load model-spectrum model-cp2-split
+
+The tables of the datasheet and of this README, from the last `signoff run` of both configurations, and the wake-up envelope of doc/wake_tt.png:
+
+    make datasheet-tables
+    make wake-tt
+
+The tests of the measurement package, the model's fits and the sequencer's Icarus benches:
 
     make test
 
@@ -85,14 +113,16 @@ doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed
 |---|---|
 | xschem/ | leaf cells: trig_buffer, driver_stage, output_core, power_down |
 | layout/ | the Magic script that draws output_core, and the renderer of its picture |
-| spice/ | the assembly yanpuls and the sequencer's d_cosim wrapper |
+| spice/ | the assembly yanpuls, the sequencer's d_cosim wrapper and the wrapper of its routed netlist |
 | rtl/ | the burst sequencer in SystemVerilog |
-| benches/ | ngspice decks and the off-chip network |
-| measure/ | the measurements, a Python package |
-| tests/ | tests of the measurements and of the sequencer |
+| flow/ | the sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
+| model/ | the smooth-switch Verilog-A model, its model cells, characterisation, bench and records |
+| benches/ | ngspice decks, the off-chip network and the sequencer bench's deck |
+| measure/ | the measurements, the sequencer and flow benches and the datasheet tables, a Python package |
+| tests/ | tests of the measurements, the model and the sequencer, and the planted faults |
 | signoff/ | sign-off configurations (the pulser, the drawn core, the crossings), the locked limits and the pending list |
-| doc/ | design review, design notes, crossing and mismatch records |
-| mk/ | make rules of the sequencer, the layout and the crossings |
+| doc/ | datasheet, model reference, design review, design notes, crossing and mismatch records |
+| mk/ | make rules of the sequencer and its flow, the layout, the model, the datasheet and the crossings |
 
 ## Pins
 

@@ -25,40 +25,38 @@ Rows that bind at tt alone (element_peak_tt, burst_power, efficiency_tt) are pri
 
 ## Results
 
-The run below is `make crossings`, started on 2026-12-22 at 20:30 UTC and finished 7 min 55 s later on three cores. The tree was commit 7796654 with only doc/crossings.md and doc/mismatch.md uncommitted. The output core is its drawn layout, extracted, and every other block is the schematic. The rows below the locked ones (lx1_reclamp to lx2_en_drop) are the project's own, from signoff/yanpuls.toml, and core_drain_peak is the row of the drawn core.
+The run below is `make crossings`, started on 2026-12-22 at 23:02 UTC and finished about 13 minutes later on five cores, beside other runs. The tree was commit 6505a4b with only documents, the datasheet generator and its tests uncommitted. The output core is its drawn layout, extracted, and every other block is the schematic. The standby and powerup benches hold the sequencer as its routed kit cells, and the other benches hold it in d_cosim. The rows below the locked ones (lx1_reclamp to lx2_en_drop) are the project's own, from signoff/yanpuls.toml, and core_drain_peak is the row of the drawn core.
 
 | Row | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| element_peak_tt | burst.element_peak_v | at least 5.5 V at tt | 7.822 not bound | 6.749 not bound | 6.657 not bound | 6.607 not bound | 7.912 not bound | 7.863 not bound |
-| element_peak | burst.element_peak_v | at least 5.5 V | 7.822 met | 6.749 met | 6.657 met | 6.607 met | 7.912 met | 7.863 met |
-| drain_peak | burst.drain_peak_v | at most 10 V | 7.76 met | 7.14 met | 7.141 met | 7.031 met | 7.897 met | 7.813 met |
-| gate_peak | burst.gate_peak_v | at most 5.5 V | 5.084 met | 4.165 met | 3.973 met | 4.07 met | 5.122 met | 5.138 met |
-| efficiency | burst.efficiency_pct | at least 50 % | 71.14 met | 68.22 met | 67.68 met | 67.06 met | 71.66 met | 71.12 met |
-| wake | burst.wake_cycles | at most 10 cycles | 5 met | 5 met | 5 met | 5 met | 19 **missed** | 5 met |
-| standby | standby.standby_ua | at most 1 uA | 0.0002332 met | 0.005448 met | 0.0001338 met | 0.0009827 met | 0.0003342 met | 0.006641 met |
-| burst_power | burst.supply_power_mw | at most 35 mW at tt | 25.59 not bound | 19.93 not bound | 19.96 not bound | 19.73 not bound | 25.82 not bound | 25.66 not bound |
-| powerup | powerup.powerup_ua | at most 1 uA | 0.05012 met | 0.06672 met | 0.04594 met | 0.06266 met | 0.05528 met | 0.06965 met |
-| efficiency_tt | burst.efficiency_pct | at least 65 % at tt | 71.14 not bound | 68.22 not bound | 67.68 not bound | 67.06 not bound | 71.66 not bound | 71.12 not bound |
-| delay_latest | burst.delay_ns | at most 30.3 ns | 15.44 met (stretch) | 14.64 met (stretch) | 14.67 met (stretch) | 14.66 met (stretch) | 15.43 met (stretch) | 15.44 met (stretch) |
-| delay_earliest | burst.delay_ns | at least 0 ns | 15.44 met (stretch) | 14.64 met (stretch) | 14.67 met (stretch) | 14.66 met (stretch) | 15.43 met (stretch) | 15.44 met (stretch) |
-| lx1_reclamp | burst.lx1_min_v | at least -0.5 V | -0.04998 met | -0.04831 met | -0.3461 met | -0.04725 met | -0.04652 met | -0.05337 met |
-| lx2_reclamp | burst.lx2_min_v | at least -0.5 V | -0.08487 met | -0.1287 met | -0.1216 met | -0.1569 met | -0.07015 met | -0.08667 met |
-| lx1_en_drop | en_drop.lx1_min_v | at least -0.5 V | -0.00672 met | -0.01085 met | -0.03203 met | -0.02371 met | -0.002064 met | -0.001599 met |
-| lx2_en_drop | en_drop.lx2_min_v | at least -0.5 V | -0.2656 met | -0.3021 met | -0.2677 met | -0.3119 met | -0.2443 met | -0.2921 met |
-| core_drain_peak | core.drain_peak_v | at most 10 V | 8 met | 7.317 met | 7.316 met | 7.237 met | 8.137 met | 8.097 met |
+| element_peak_tt | burst.element_peak_v | at least 5.5 V at tt | 7.531 not bound | 6.547 not bound | 6.463 not bound | 6.419 not bound | 7.609 not bound | 7.567 not bound |
+| element_peak | burst.element_peak_v | at least 5.5 V | 7.531 met | 6.547 met | 6.463 met | 6.419 met | 7.609 met | 7.567 met |
+| drain_peak | burst.drain_peak_v | at most 10 V | 7.565 met | 6.963 met | 6.966 met | 6.87 met | 7.643 met | 7.571 met |
+| gate_peak | burst.gate_peak_v | at most 5.5 V | 5.084 met | 4.164 met | 3.973 met | 4.07 met | 5.122 met | 5.139 met |
+| efficiency | burst.efficiency_pct | at least 50 % | 68.89 met | 66.46 met | 66.05 met | 65.44 met | 69.29 met | 68.67 met |
+| wake | burst.wake_cycles | at most 10 cycles | 5 met | 5 met | 5 met | 5 met | 5 met | 5 met |
+| standby | standby.standby_ua | at most 1 uA | 0.001459 met | 0.008141 met | 0.0009217 met | 0.001914 met | 0.001809 met | 0.01119 met |
+| burst_power | burst.supply_power_mw | at most 35 mW at tt | 24.68 not bound | 19.19 not bound | 19.2 not bound | 19.01 not bound | 24.91 not bound | 24.77 not bound |
+| powerup | powerup.powerup_ua | at most 1 uA | 0.05175 met | 0.07053 met | 0.04809 met | 0.06516 met | 0.05699 met | 0.07401 met |
+| efficiency_tt | burst.efficiency_pct | at least 65 % at tt | 68.89 not bound | 66.46 not bound | 66.05 not bound | 65.44 not bound | 69.29 not bound | 68.67 not bound |
+| delay_latest | burst.delay_ns | at most 30.3 ns | 15.52 met (stretch) | 14.74 met (stretch) | 14.76 met (stretch) | 14.75 met (stretch) | 15.5 met (stretch) | 15.52 met (stretch) |
+| delay_earliest | burst.delay_ns | at least 0 ns | 15.52 met (stretch) | 14.74 met (stretch) | 14.76 met (stretch) | 14.75 met (stretch) | 15.5 met (stretch) | 15.52 met (stretch) |
+| lx1_reclamp | burst.lx1_min_v | at least -0.5 V | -0.05 met | -0.0483 met | -0.3457 met | -0.04737 met | -0.04652 met | -0.05336 met |
+| lx2_reclamp | burst.lx2_min_v | at least -0.5 V | -0.08099 met | -0.1245 met | -0.1181 met | -0.1527 met | -0.06608 met | -0.08216 met |
+| lx1_en_drop | en_drop.lx1_min_v | at least -0.5 V | -0.006594 met | -0.01075 met | -0.03195 met | -0.02361 met | -0.001871 met | -0.001414 met |
+| lx2_en_drop | en_drop.lx2_min_v | at least -0.5 V | -0.269 met | -0.3046 met | -0.2708 met | -0.3156 met | -0.2473 met | -0.2956 met |
+| core_drain_peak | core.drain_peak_v | at most 10 V | 7.751 met | 7.136 met | 7.124 met | 7.055 met | 7.879 met | 7.904 met |
 
-Delay spread over these corners: 0.797 ns.
+Delay spread over these corners: 0.781 ns.
 
-Every row but one is met at every crossing, and no block stops working. Each burst fires all 32 pulses in both its 45 % and its 55 % half.
+Every row is met at every crossing, and no block stops working. Each burst fires all 32 pulses in both its 45 % and its 55 % half.
 
 ## Reading
 
-wake misses at ff_cold_rc_high, with 19 cycles in the 45 % burst (5 in the 55 % burst). The element amplitude overshoots to 1.57 times its steady value at cycle 7, because the motional branch of the element builds its current over about 145 ns, and then swings back to 0.897 of steady at cycle 17. The burst counts wake up to the last cycle under 90 % of steady, so that one cycle at 0.897 sets the figure. The same undershoot sits just above 90 % at the other crossings (0.900 at ss_cold_hv, 0.901 at ff_hot_rc_high, 0.919 to 0.926 at the lowest supplies) and at the sign-off corners (0.905 at ss_cold and 0.910 at tt in the runs of this change). A soft start of the output stage would damp the undershoot but would also slow the rise, which now reaches 90 % of steady by the third or fourth cycle only through the overshoot. The case is not mended yet and stands in signoff/pending.
+Wake is 5 cycles at every crossing. The element amplitude overshoots to 1.45 to 1.48 times its steady value around cycle 8, because the motional branch of the element builds its current over about 145 ns, and then swings back to between 0.923 (ff_cold_rc_high) and 0.943 (ss_hot_rc_low) of steady around cycle 19, read from the 45 % bursts' waveforms. The burst counts wake up to the last cycle under 90 % of steady, so this swing-back sets the count's margin. The first run of the crossings, on commit 7796654 with the series resonator at 2.8 uH and 10.3 pF, gave a swing-back of 0.897 at ff_cold_rc_high and a wake of 19 cycles there. The resonator is now 4.0 uH and 6.73 pF at the same excess reactance, which damps the swing-back and costs about 4 % of element amplitude and 2 points of efficiency. The note on the wake undershoot has the attempt and its figures, and the burst rows above equal those of a run on commit de5665e, which holds only that change.
 
-The gate peak follows VDD1 rather than the device corner. The three crossings at VDD1 = 1.4 V reach 5.08 to 5.14 V, and those at 1.2 V reach 3.97 to 4.17 V. The highest, 5.138 V at ff_hot_rc_high, leaves 0.36 V to the 5.5 V row.
+The gate peak follows VDD1 rather than the device corner. The three crossings at VDD1 = 1.4 V reach 5.08 to 5.14 V, and those at 1.2 V reach 3.97 to 4.16 V. The highest, 5.139 V at ff_hot_rc_high, leaves 0.36 V to the 5.5 V row.
 
-The drain peak stays under 7.9 V in the burst and under 8.2 V in the core bench, which starts from the clamped state with full supplies and so has a larger first swing. Standby is highest at the hot crossings, 0.0066 uA at ff_hot_rc_high, and power-up at most 0.070 uA.
+The drain peak stays under 7.7 V in the burst and under 8.0 V in the core bench, which starts from the clamped state with full supplies and so has a larger first swing. Efficiency is least at ss_hot_rc_low, 65.4 %. Standby is highest at the hot crossings, 0.011 uA at ff_hot_rc_high with the sequencer's cells, and power-up at most 0.074 uA.
 
-The LX clamps hold both LX nodes above -0.35 V at every crossing, in the burst and with EN falling at the peak Ldc2 current (18 to 20 mA). The least, -0.346 V on LX1 at ss_cold_rc_low, is in the burst.
-
-The trigger-to-peak delay splits by supply, from 14.64 to 14.67 ns at the lowest supplies and from 15.43 to 15.44 ns at the highest, a spread of 0.80 ns over the crossings. The stretch bound of 1 ns gates nothing.
+The delay follows the passive corner. High passives give 15.50 to 15.52 ns and low passives 14.74 to 14.76 ns, whatever the supply.
