@@ -79,7 +79,7 @@ The macro is characterized with the off-chip network below, which is part of eve
 
 EN passes two flops, the first on the rising edge of TRIG and the second on the falling edge. At that falling edge WAKE rises, PD falls through the level shifter (headers on, clamps released) and FIRE opens the trigger gate. The gate passes exactly N rising edges of TRIG. At the falling edge that ends the N-th pulse, FIRE closes and PD rises, so the drain is clamped while M2 turns on at zero voltage and the resonator and element ring down into the clamp. FIRE and WAKE change only while TRIG is low, so the gated trigger carries no runt pulse.
 
-With EN rising just after a TRIG rising edge, the first pulse fires 2.0 trigger periods after EN, and with EN just after a falling edge 1.5 periods after it. Both phases fire their first pulse on the same rising edge of TRIG, and `make burst-en-falling` gave the same burst figures within 0.02 %.
+With EN rising just after a TRIG rising edge, the first pulse fires 2.0 trigger periods after EN, and with EN just after a falling edge 1.5 periods after it. Both phases fire their first pulse on the same rising edge of TRIG, and `make burst-en-falling` on commit 6505a4b gave the same burst figures within 0.01 %.
 
 ### Sequencer
 
@@ -167,7 +167,7 @@ The six crossings that the operating ranges also allow (slow and cold at the hig
 
 <!-- end generated: timing -->
 
-The delay follows the passive corner rather than the devices or the supplies. Over the six crossings it spans 14.74 to 14.76 ns with low passives and 15.50 to 15.52 ns with high passives, a spread of 0.78 ns (`make crossings`, commit de5665e), and at the sign-off corners the high passives of ss_cold and ss_hot give the latest delay. A longer mismatch record at ss_cold, 30 samples of the burst (`make mismatch-ss-cold` on commit de5665e, output core extracted), gives a wake of 6 cycles in every sample and a delay of 15.761 ns mean with a standard deviation of 0.005 ns (least 15.749 ns, most 15.770 ns). Matching therefore moves the delay by about 20 ps, small against its spread over the corners. The record is doc/mismatch.md.
+The delay follows the passive corner rather than the devices or the supplies. Over the six crossings it spans 14.74 to 14.76 ns with low passives and 15.50 to 15.52 ns with high passives, a spread of 0.78 ns (`make crossings`, commit 6505a4b), and at the sign-off corners the high passives of ss_cold and ss_hot give the latest delay. A longer mismatch record at ss_cold, 30 samples of the burst (`make mismatch-ss-cold` on commit de5665e, output core extracted), gives a wake of 6 cycles in every sample and a delay of 15.761 ns mean with a standard deviation of 0.005 ns (least 15.749 ns, most 15.770 ns). Matching therefore moves the delay by about 20 ps, small against its spread over the corners. The record is doc/mismatch.md.
 
 ## Power-down and power-up
 
