@@ -9,13 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import switch  # noqa: E402
 
-KNOWN = dict(switch.defaults())
-KNOWN.update({
-    "vth": 0.75, "vsub": 0.06, "kon": 0.3, "theta": 0.8, "gamma": 1.2, "asat": 0.5, "vc": 2.5, "clm": 0.1,
-    "cds": 0.6e-12, "cj": 0.15e-12, "vj": 0.6, "mj": 0.4, "is": 1e-10, "nj": 1.4,
-    "cgs0": 0.7e-12, "cgs1": 0.35e-12, "vgs1": 0.5, "wgs": 0.12,
-    "cgd0": 0.28e-12, "cgd1": 0.19e-12, "vgd1": 0.55, "wgd": 0.35, "kgd": 2.2,
-})
+from cases.switch import KNOWN  # noqa: E402
 
 BIASES = ((0.0, 5.0), (0.9, 0.05), (2.0, 1.0), (4.5, 0.1), (4.5, 3.0), (0.0, -0.6), (0.0, -0.3))
 
