@@ -3,12 +3,12 @@ from pathlib import Path
 
 from .spice import BOARD, CELLS, osdi_file, run
 
-COLUMNS = ("time", "v(trig)", "v(g1)", "v(d1)", "v(d2)", "v(elem)", "v(lx2_b)", "i(vsup2)", "i(vmotion)")
+COLUMNS = ("time", "v(trig)", "v(g1)", "v(d1)", "v(d2)", "v(elem)", "v(vdd2_b)", "i(vsup2)", "i(vmotion)")
 
 
 @dataclass
 class Chain:
-    """One burst of the chain from the clamped state: trigger buffer, driver stage, output core, board."""
+    """One burst of the chain from the clamped state: trigger buffer, driver stage, output core, power-down block, board."""
 
     model: bool
     pulses: int = 32
@@ -39,7 +39,7 @@ class Chain:
         lines += [f".include {BOARD}", ""]
         lines += self.lines
         lines += [
-            ".param tcycle={1/fop} tedge=0.4n tstart=50n",
+            ".param tcycle={1/fop} tedge=0.4n tstart=150n",
             ".param twake={tstart - 0.5*tcycle}",
             f".param tclamp={{tstart + {self.pulses - 1}*tcycle + {self.duty}*tcycle + 1n}}",
             "",
@@ -49,20 +49,22 @@ class Chain:
             "cwire_d1 d1 vss 30f",
             "cwire_d2 d2 vss 40f",
             "cwire_pd pd vss 20f",
+            "xpower wake pd lx1 lx2 vddl vdd1 vdd2 vss power_down",
             "",
-            "* headers close and pd falls half a cycle before the first trigger; pd rises as the last pulse ends",
-            "vsupl vddl_b 0 {vdd}",
-            "vsup1 lx1_b 0 pwl(0 0 {twake} 0 {twake + 2n} {vdd1})",
-            "vsup2 lx2_b 0 pwl(0 0 {twake} 0 {twake + 2n} {vdd2})",
-            "vfire fire 0 {vdd}",
-            "vpd pd 0 pwl(0 {vdd2} {twake} {vdd2} {twake + tedge} 0 {tclamp} 0 {tclamp + tedge} {vdd2})",
+            "* supplies ramped while wake is low; wake and fire rise half a cycle before the first trigger",
+            "* and fall as the last pulse ends, as the sequencer moves them, each from 50 ohm",
+            "vsupl vddl_b 0 pwl(0 0 50n {vdd})",
+            "vsup1 vdd1_b 0 pwl(0 0 50n {vdd1})",
+            "vsup2 vdd2_b 0 pwl(0 0 50n {vdd2})",
+            "vwake wake_s 0 pwl(0 0 {twake} 0 {twake + tedge} {vdd} {tclamp} {vdd} {tclamp + tedge} 0)",
+            "rwake wake_s wake 50",
+            "vfire fire_s 0 pwl(0 0 {twake} 0 {twake + tedge} {vdd} {tclamp} {vdd} {tclamp + tedge} 0)",
+            "rfire fire_s fire 50",
             f"vtrig trig_s 0 pulse(0 {{vdd}} {{tstart}} {{tedge}} {{tedge}} {{{self.duty}*tcycle - tedge}} {{tcycle}} {self.pulses})",
             "rtrig trig_s trig_b 50",
             "",
             "ren en_b 0 50",
             *(f"rnb{k} nb{k}_b 0 50" for k in range(6)),
-            "rvdd1 vdd1_b 0 1k",
-            "rvdd2 vdd2_b 0 1k",
             "",
             ".control",
         ]
@@ -74,7 +76,7 @@ class Chain:
         if self.model:
             lines.append("option method=gear")
         lines += self.alters
-        stop = 50e-9 + self.pulses / 33e6 + self.tail
+        stop = 150e-9 + self.pulses / 33e6 + self.tail
         signals = " ".join(COLUMNS[1:])
         lines += [
             f"save {signals}",

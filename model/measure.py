@@ -30,7 +30,7 @@ def chain_figures(wave, logic, rm=RM, frequency=FREQUENCY):
     amplitudes = steady_amplitudes(wave, clamp, period)
     time, (motion,) = wave.window(steady, clamp, "i(vmotion)")
     delivered = rm * time_average(time, motion**2)
-    time, (supply, current) = wave.window(steady, clamp, "v(lx2_b)", "i(vsup2)")
+    time, (supply, current) = wave.window(steady, clamp, "v(vdd2_b)", "i(vsup2)")
     drawn = time_average(time, -supply * current)
     if drawn <= 0:
         raise MeasureError(f"{wave.source}: VDD2 delivers no power in the steady window")

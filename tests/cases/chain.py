@@ -11,7 +11,7 @@ TAIL_CYCLES = 3
 EDGE = 0.3e-9
 OFFSET = 0.7
 
-COLUMNS = ("time", "v(trig)", "v(g1)", "v(d1)", "v(d2)", "v(elem)", "v(lx2_b)", "i(vsup2)", "i(vmotion)")
+COLUMNS = ("time", "v(trig)", "v(g1)", "v(d1)", "v(d2)", "v(elem)", "v(vdd2_b)", "i(vsup2)", "i(vmotion)")
 
 # last ten cycles before the re-clamp, oldest first; the least is the element amplitude
 STEADY = (7.9, 8.0, 7.8, 8.1, 7.7, 8.0, 7.9, 8.0, 7.95, 7.85)
@@ -74,7 +74,7 @@ def chain_waveforms(pulses=32, d1_first=4.2, d1_steady=3.1, d2_first=7.7, d2_ste
         "v(d1)": d1,
         "v(d2)": d2,
         "v(elem)": element,
-        "v(lx2_b)": np.full_like(time, VDD2),
+        "v(vdd2_b)": np.full_like(time, VDD2),
         "i(vsup2)": np.full_like(time, -supply_current),
         "i(vmotion)": motion_current * np.sin(phase),
     }
