@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, and a review of the first cut added findings 10 to 15. All three rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit 6505a4b, with the drawn output core extracted and the other blocks as schematics, unless another run is named. In that run the standby and powerup benches hold the sequencer as its routed kit cells, and the burst benches hold it in d_cosim.
+The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, and a review of the first cut added findings 10 to 15. All three rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit fa3eb7f, with the drawn output core extracted and the other blocks as schematics, unless another run is named. In that run the standby and powerup benches hold the sequencer as its routed kit cells, and the burst benches hold it in d_cosim.
 
 First review
 ------------
@@ -107,7 +107,7 @@ The first cut's figures and waveforms were reviewed by reading only, on the part
      - ff_hot is not the drain-peak corner. At ff, 0 C and the highest supplies the output stage loses least, and the first cut's drain reached 9.15 V against 9.05 V at ff_hot.
      - medium
      - Corner ff_cold added to the corners of every row.
-     - Every row at ff_cold. Row drain_peak on the extracted core: 8.56 V at ff_cold, the highest of the five corners. Row core_drain_peak at ff_cold: 8.71 V.
+     - Every row at ff_cold. Row drain_peak on the extracted core: 8.56 V at ff_cold, the highest of the five corners. Row core_drain_peak at ff_cold: 8.56 V.
    * - 11
      - LX nodes ring below ground at re-clamp. The headers open while D2 is clamped, so the LX decap and the choke current ring through Ldc2 (257 ohm). With EN falling as M2 turns off, LX2 reached -2.87 V at tt and -4.29 V at ff_cold, and the pads' ESD diodes would conduct.
      - medium
@@ -181,6 +181,11 @@ Found while designing
      - medium
      - The series resonator was raised from 2.8 uH and 10.3 pF to 4.0 uH and 6.73 pF at the same excess reactance, which damps the ring between the L-match and the motional branch. It costs about 4 % of element amplitude and 2 points of efficiency, and wake reads 6 cycles at ss_cold and ss_hot. The note on the wake undershoot has the figures.
      - ``make crossings`` (doc/crossings.md): wake 5 cycles at every crossing, least swing-back 0.923 of steady. Least swing-back at the sign-off corners 0.932 to 0.936.
+   * - H
+     - The core bench and the model bench fed LX1 and LX2 from ramped ideal sources at the board side of the pins and drove PD and FIRE from ideal sources, so ideal switches stood in for the headers and the PD buffer beside the rows core_drain_peak and model_agreement.
+     - medium
+     - Both benches hold the power-down block's schematic. The supplies ramp while WAKE is low, WAKE and FIRE come from 50 ohm in place of the sequencer's pin buffers, and the headers, LX decaps and PD buffer are the real cells. Efficiency in the model bench is now taken from the VDD2 supply, as in the burst.
+     - Row core_drain_peak: 8.56 V at ff_cold, against 8.71 V with the ideal feeds. Row model_agreement at every corner. The note on the core bench's start.
 
 TRIG stuck after pulse 16
 -------------------------

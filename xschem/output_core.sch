@@ -26,12 +26,12 @@ C {lab_pin.sym} -180 -30 0 1 {name=l1 lab=D2}
 C {lab_pin.sym} -220 0 0 0 {name=l2 lab=D1}
 C {lab_pin.sym} -180 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -180 0 0 1 {name=l4 lab=VSS}
-T {m2: 800 um in 20 um fingers, 2.7 ohm on, about 1 % of the 227 ohm load} -260 50 0 0 0.2 0.2 {}
+T {m2: 800 um in 20 um fingers, about 3 ohm on, about 1 % of the 240 ohm load at the drain} -260 50 0 0 0.2 0.2 {}
 T {its 0.35 pF drain junction is about 4 % of cp2} -260 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l5 lab=D2}
 C {lab_pin.sym} 0 30 0 1 {name=l6 lab=VSS}
-T {cp2: 9.1 pf mim, top plate on d2; 9.7 pf with junction, pad and wiring, so wcp.r = 0.46 at 227 ohm} -60 50 0 0 0.2 0.2 {}
+T {cp2: 9.1 pf mim, top plate on d2; 9.7 pf with junction, pad and wiring puts wcp.r near the finite-feed 0.46} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M3
 W=100
 L=0.5

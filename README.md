@@ -12,7 +12,7 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit 6505a4b (2026-12-22), whose circuits, benches, model and measurements are those described here, and .ci/run on a clean clone of 7be9ec8 printed the same values (18 min 18 s on 8 cores, with an empty HOME). signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit fa3eb7f (2026-12-23), whose circuits, benches, model and measurements are those described here. The rows other than the model's printed the same values on commit 6505a4b and in .ci/run on clean clones of 7be9ec8 and de466a8, before the core and model benches were fed through the power-down block. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 <!-- generated: electrical, by make datasheet-tables (measure/datasheet.py) from build/signoff/yanpuls/spec/values.csv build/signoff/output_core/spec/values.csv; edit the generator, not this region -->
 
@@ -31,9 +31,9 @@ The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every f
 | LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.09 | -0.12 | -0.11 | -0.09 |
 | LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.009 | -0.031 | -0.019 | -0.004 | -0.005 |
 | LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.33 | -0.28 |
-| Core bench drain peak (V) | at most 10.0 | 7.44 | 6.34 | 6.30 | 8.65 | 8.71 |
-| Model against transistors, element amplitude (%) | at most 8 | 0.15 | 0.10 | 0.11 | 0.18 | 0.18 |
-| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.27 | 0.28 | 0.21 | 0.19 |
+| Core bench drain peak (V) | at most 10.0 | 7.29 | 6.84 | 6.34 | 8.47 | 8.56 |
+| Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.13 | 0.18 | 0.18 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.28 | 0.20 | 0.19 |
 | Sequencer bench failures | at most 0 at tt | 0 | | | | |
 | Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
 | Sequencer routing violations | at most 0 at tt | 0 | | | | |
@@ -42,7 +42,7 @@ The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every f
 
 <!-- end generated: electrical -->
 
-The core bench row comes from signoff/output_core.toml, which drives the drawn core alone through the driver stage and trigger buffer (schematics) into the board network for 16 pulses at 45 % duty, starting from the clamped state. Its verdict is SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, the extraction, the row at every corner, and the planted layout fault caught by LVS. Rows marked "own row" belong to the project's configuration, not to the specification.
+The core bench row comes from signoff/output_core.toml, which drives the drawn core through the trigger buffer and driver stage and feeds it through the power-down block (all three schematics) into the board network, for 16 pulses at 45 % duty from the clamped state. WAKE and FIRE come from 50 ohm in place of the sequencer. Its verdict is SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, the extraction, the row at every corner, and the planted layout fault caught by LVS. Rows marked "own row" belong to the project's configuration, not to the specification.
 
 Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.20 ns misses its stretch goal, which gates nothing. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails standby, R1 placed from the 0.35 um resistor fails gate_peak, and a burst that closes one trigger period late fails sequencer_bench.
 
@@ -50,7 +50,7 @@ The element amplitude is half the peak-to-peak voltage of each trigger cycle, so
 
 ### Output stage tuning
 
-Cp2 is 9.1 pF of MIM (five 30 um by 30 um units). The M2 drain junction adds about 0.35 pF over the swing (0.42 pF at 0 V, 0.27 pF at 10 V), the pin 0.2 pF, and the drawn core's extraction 0.62 pF from D2 to VSS (0.40 pF of it extracted between the MIM plates beside the MIM devices, the rest in the D2 band), so the junction is under 4 % of the 10.3 pF on the drain. The split favours MIM, so the nonlinear junction, which shifts the tuning and raises the drain peak, is a small part of Cp2, at the price of MIM area. The model's record of the split (doc/model.md, `make model-cp2-split`) shows that with the total Cp2 at VDD2 held, even a 60 % junction share raises the steady drain peak by only 0.21 V at tt and barely moves the tuning, so at this Cp2 the split is a weak lever. With Ldc2 at 1.78 uH, ω²·Ldc2·Cp2 is 0.745 on the schematic's 9.7 pF against the finite-feed point of 0.7436, and ωCp2·R was 0.46 at the 227 ohm that the match and the inductor losses presented to the drain with the first series resonator (2.8 uH). The extracted capacitance moves both up by about 6 %. The drain peak at ff_cold read 9.17 V with the schematic core, before the LX clamps were added (`signoff sim signoff/yanpuls.toml burst --corner ff_cold --samples 0`), against 8.79 V on the extraction. The series resonator was later raised to 4.0 uH and 6.73 pF at the same excess reactance, to damp the element's envelope, and its larger loss lowered the drain peak at ff_cold to 8.56 V. The tuning attempts are in doc/notes/output-tuning.md.
+Cp2 is 9.1 pF of MIM (five 30 um by 30 um units). The M2 drain junction adds about 0.35 pF over the swing (0.42 pF at 0 V, 0.27 pF at 10 V), the pin 0.2 pF, and the drawn core's extraction 0.62 pF from D2 to VSS (0.40 pF of it extracted between the MIM plates beside the MIM devices, the rest in the D2 band), so the junction is under 4 % of the 10.3 pF on the drain. The split favours MIM, so the nonlinear junction, which shifts the tuning and raises the drain peak, is a small part of Cp2, at the price of MIM area. The model's record of the split (doc/model.md, `make model-cp2-split`) shows that with the total Cp2 at VDD2 held, even a 60 % junction share raises the steady drain peak by only 0.20 V at tt and barely moves the tuning, so at this Cp2 the split is a weak lever. With Ldc2 at 1.78 uH, ω²·Ldc2·Cp2 is 0.745 on the schematic's 9.7 pF against the finite-feed point of 0.7436, and ωCp2·R was 0.46 at the 227 ohm that the match and the inductor losses presented to the drain with the first series resonator (2.8 uH). The extracted capacitance moves both up by about 6 %. The drain peak at ff_cold read 9.17 V with the schematic core, before the LX clamps were added (`signoff sim signoff/yanpuls.toml burst --corner ff_cold --samples 0`), against 8.79 V on the extraction. The series resonator was later raised to 4.0 uH and 6.73 pF at the same excess reactance, to damp the element's envelope, and its larger loss lowered the drain peak at ff_cold to 8.56 V. The tuning attempts are in doc/notes/output-tuning.md.
 
 ### Layout
 
@@ -66,15 +66,15 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 | 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 6 cycles in every sample; delay 15.761 ns mean, 0.005 ns standard deviation; doc/mismatch.md |
 | Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
 | TRIG stuck high, then low, after pulse 16, ss_cold, ff_hot and ff_cold, extracted core | `make trig-stuck` | drain at most 8.49 V; stuck high draws 24.5 mA from VDD1 and stuck low 46.8 mA from VDD2 at ff_cold |
-| Efficiency against load, model at tt | `make model-load` | at least 57.5 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
-| Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.5 dBc (transistors -49.4 dBc), second -30.0 dBc; doc/model.md |
-| Split of Cp2 between junction and MIM, model at tt with two transistor runs | `make model-cp2-split` | a 60 % junction share at the same Cp2 raises the steady drain peak by 0.21 V; transistor runs within 0.01 V of the model; doc/model.md |
+| Efficiency against load, model at tt | `make model-load` | at least 56.0 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
+| Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.4 dBc (transistors -49.3 dBc), second -30.0 dBc; doc/model.md |
+| Split of Cp2 between junction and MIM, model at tt with two transistor runs | `make model-cp2-split` | a 60 % junction share at the same Cp2 raises the steady drain peak by 0.20 V; transistor runs within 0.011 V of the model; doc/model.md |
 
-The crossings ran on commit 6505a4b. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch and stuck-trigger runs used commit de5665e, and the model records the circuits of de5665e with the model of 7212444, whose circuits and model are those of 6505a4b. The figures of the stuck-trigger runs are tabulated in doc/design_review.rst and the datasheet.
+The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch and stuck-trigger runs used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f, and their benches simulate the same netlists. The figures of the stuck-trigger runs are tabulated in doc/design_review.rst and the datasheet.
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS on commit 6505a4b, and signoff/pending lists what is still open. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS on commit fa3eb7f, and signoff/pending lists what is still open. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 

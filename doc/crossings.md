@@ -45,9 +45,11 @@ The run below is `make crossings`, started on 2026-12-22 at 23:02 UTC and finish
 | lx2_reclamp | burst.lx2_min_v | at least -0.5 V | -0.08099 met | -0.1245 met | -0.1181 met | -0.1527 met | -0.06608 met | -0.08216 met |
 | lx1_en_drop | en_drop.lx1_min_v | at least -0.5 V | -0.006594 met | -0.01075 met | -0.03195 met | -0.02361 met | -0.001871 met | -0.001414 met |
 | lx2_en_drop | en_drop.lx2_min_v | at least -0.5 V | -0.269 met | -0.3046 met | -0.2708 met | -0.3156 met | -0.2473 met | -0.2956 met |
-| core_drain_peak | core.drain_peak_v | at most 10 V | 7.751 met | 7.136 met | 7.124 met | 7.055 met | 7.879 met | 7.904 met |
+| core_drain_peak | core.drain_peak_v | at most 10 V | 7.604 met | 6.966 met | 6.98 met | 6.873 met | 7.6 met | 7.549 met |
 
 Delay spread over these corners: 0.781 ns.
+
+The core_drain_peak row is from a later run of the core bench alone, `signoff sim signoff/crossings.toml core --corner` (the six crossings) `--samples 0` on commit fa3eb7f, after the bench was changed to feed the core through the power-down block instead of ideal sources. The same row read 7.055 to 7.904 V on commit 6505a4b.
 
 Every row is met at every crossing, and no block stops working. Each burst fires all 32 pulses in both its 45 % and its 55 % half.
 
@@ -57,6 +59,6 @@ Wake is 5 cycles at every crossing. The element amplitude overshoots to 1.45 to 
 
 The gate peak follows VDD1 rather than the device corner. The three crossings at VDD1 = 1.4 V reach 5.08 to 5.14 V, and those at 1.2 V reach 3.97 to 4.16 V. The highest, 5.139 V at ff_hot_rc_high, leaves 0.36 V to the 5.5 V row.
 
-The drain peak stays under 7.7 V in the burst and under 8.0 V in the core bench, which starts from the clamped state with full supplies and so has a larger first swing. Efficiency is least at ss_hot_rc_low, 65.4 %. Standby is highest at the hot crossings, 0.011 uA at ff_hot_rc_high with the sequencer's cells, and power-up at most 0.074 uA.
+The drain peak stays under 7.7 V in the burst and in the core bench. Efficiency is least at ss_hot_rc_low, 65.4 %. Standby is highest at the hot crossings, 0.011 uA at ff_hot_rc_high with the sequencer's cells, and power-up at most 0.074 uA.
 
 The delay follows the passive corner. High passives give 15.50 to 15.52 ns and low passives 14.74 to 14.76 ns, whatever the supply.

@@ -97,7 +97,7 @@ The testbench runs the sequencer in d_cosim around the model of the chain with t
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit 6505a4b, and .ci/run on a clean clone of 7be9ec8 printed the same values. The output core is extracted from its layout in both runs. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 54 kit cells (744 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
+The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit fa3eb7f. The rows other than the model's and the core bench's printed the same values on commit 6505a4b and in .ci/run on clean clones of 7be9ec8 and de466a8. The output core is extracted from its layout in both runs. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 54 kit cells (744 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
 
 `make datasheet-tables` renders the tables marked as generated in this datasheet and the results table of the README from the runs' spec/values.csv. After a new sign-off run the commit named above must change with them.
 
@@ -118,9 +118,9 @@ The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signof
 | LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.09 | -0.12 | -0.11 | -0.09 |
 | LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.009 | -0.031 | -0.019 | -0.004 | -0.005 |
 | LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.33 | -0.28 |
-| Core bench drain peak (V) | at most 10.0 | 7.44 | 6.34 | 6.30 | 8.65 | 8.71 |
-| Model against transistors, element amplitude (%) | at most 8 | 0.15 | 0.10 | 0.11 | 0.18 | 0.18 |
-| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.27 | 0.28 | 0.21 | 0.19 |
+| Core bench drain peak (V) | at most 10.0 | 7.29 | 6.84 | 6.34 | 8.47 | 8.56 |
+| Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.13 | 0.18 | 0.18 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.28 | 0.20 | 0.19 |
 | Sequencer bench failures | at most 0 at tt | 0 | | | | |
 | Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
 | Sequencer routing violations | at most 0 at tt | 0 | | | | |
@@ -129,7 +129,7 @@ The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signof
 
 <!-- end generated: electrical -->
 
-The element amplitude is half the peak-to-peak element voltage of each trigger cycle, taken over the last ten cycles before the re-clamp, and the element peak is the least of those ten. Efficiency is the power in Rm over the VDD2 power in the same window. Burst power is the power from all three supplies in that window. Wake is the trigger cycle, counted from the one in which EN rises, from which every cycle's element amplitude is at least 90 % of steady. The trigger to peak delay runs from a TRIG rising edge at VDDL/2 to the element maximum within the following period, averaged over the steady window and over both bursts. The core bench row drives the drawn core alone through the driver stage and trigger buffer for 16 pulses at 45 % duty, starting from the clamped state. Rows marked "own row" belong to the project's configuration, not to the specification.
+The element amplitude is half the peak-to-peak element voltage of each trigger cycle, taken over the last ten cycles before the re-clamp, and the element peak is the least of those ten. Efficiency is the power in Rm over the VDD2 power in the same window. Burst power is the power from all three supplies in that window. Wake is the trigger cycle, counted from the one in which EN rises, from which every cycle's element amplitude is at least 90 % of steady. The trigger to peak delay runs from a TRIG rising edge at VDDL/2 to the element maximum within the following period, averaged over the steady window and over both bursts. The core bench row drives the drawn core through the trigger buffer and driver stage and feeds it through the power-down block for 16 pulses at 45 % duty, starting from the clamped state, with WAKE and FIRE from 50 ohm in place of the sequencer. Rows marked "own row" belong to the project's configuration, not to the specification.
 
 The netlists of each run, as read from its run folder:
 
@@ -152,7 +152,7 @@ The netlists of each run, as read from its run folder:
 | ff_hot | ff | low | 1.98 | 1.4 | 2.4 | 70 |
 | ff_cold | ff | low | 1.98 | 1.4 | 2.4 | 0 |
 
-The six crossings that the operating ranges also allow (slow and cold at the highest supplies, fast and hot at the lowest, passives against devices) were run once outside CI with `make crossings` on commit 6505a4b, with the output core extracted. Every row is met at every crossing. The gate peak reaches 5.14 V at ff_hot_rc_high, the highest over the corners and crossings. The tables are in doc/crossings.md.
+The six crossings that the operating ranges also allow (slow and cold at the highest supplies, fast and hot at the lowest, passives against devices) were run once outside CI with `make crossings` on commit 6505a4b, and the core bench alone again on commit fa3eb7f, with the output core extracted. Every row is met at every crossing. The gate peak reaches 5.14 V at ff_hot_rc_high, the highest over the corners and crossings. The tables are in doc/crossings.md.
 
 ## Timing
 
@@ -225,7 +225,7 @@ doc/burst_tt.png shows D2 and the element of the 45 % burst at tt. It is drawn b
 
 ## Records of the model
 
-The Verilog-A model, compiled by OpenVAF, replaces M1, M2 and the two clamps with smooth switches whose channel (on-resistance against gate voltage and threshold), drain charge and gate charge with its gate-drain part are fitted to block runs of the cells at the same corner. Cp1, Cp2, R1 and the board network stay as they are. The model bench runs one burst of the chain on the model and on the transistors at every corner of the sign-off run, and the two agree within 0.18 % on the steady element amplitude (the specification allows 8 %) and within 0.28 % on the D1 peak (electrical characteristics). The records below are runs of the model at tt, made by `make model-load`, `make model-spectrum` and `make model-cp2-split` on the circuits of commit de5665e with the model of commit 7212444. The reference of the model, its parameters at every corner and the full tables are in doc/model.md.
+The Verilog-A model, compiled by OpenVAF, replaces M1, M2 and the two clamps with smooth switches whose channel (on-resistance against gate voltage and threshold), drain charge and gate charge with its gate-drain part are fitted to block runs of the cells at the same corner. Cp1, Cp2, R1 and the board network stay as they are. The model bench runs one burst of the chain on the model and on the transistors at every corner of the sign-off run, and the two agree within 0.18 % on the steady element amplitude (the specification allows 8 %) and within 0.28 % on the D1 peak (electrical characteristics). The records below are runs of the model at tt, made by `make model-load`, `make model-spectrum` and `make model-cp2-split` on commit fa3eb7f, with the chain fed through the power-down block. The reference of the model, its parameters at every corner and the full tables are in doc/model.md.
 
 ### Efficiency against load
 
@@ -233,15 +233,15 @@ Rm of the element is swept from 1 to 4 kohm with the rest of the board network f
 
 | Rm (kohm) | Load at the drain, R (ohm) | Efficiency (%) | Element amplitude (V) |
 |---|---|---|---|
-| 1 | 369 | 71.3 | 4.26 |
-| 1.5 | 292 | 72.1 | 5.94 |
-| 2 | 241 | 69.8 | 7.45 |
-| 3 | 181 | 63.5 | 9.99 |
-| 4 | 149 | 57.5 | 11.99 |
+| 1 | 369 | 70.2 | 4.18 |
+| 1.5 | 292 | 70.8 | 5.85 |
+| 2 | 241 | 68.4 | 7.34 |
+| 3 | 181 | 62.0 | 9.80 |
+| 4 | 149 | 56.0 | 11.72 |
 
 ![Efficiency and element amplitude against the load, model at tt](model_load.png)
 
-Efficiency stays above the specification's 50 % over the whole range. An element below about 1.4 kohm would get less than 5.5 V at tt (5.13 V at 1.25 kohm).
+Efficiency stays above the specification's 50 % over the whole range. An element below about 1.4 kohm would get less than 5.5 V at tt (5.05 V at 1.25 kohm).
 
 ### Burst spectrum
 
@@ -250,8 +250,8 @@ The spectrum of the element voltage is taken over a 32-pulse burst with its ring
 | Harmonic | Model (dBc) | Transistors (dBc) |
 |---|---|---|
 | 2nd (66 MHz) | -30.0 | -30.0 |
-| 3rd (99 MHz) | -49.5 | -49.4 |
-| 5th (165 MHz) | -68.7 | -68.5 |
+| 3rd (99 MHz) | -49.4 | -49.3 |
+| 5th (165 MHz) | -68.6 | -68.5 |
 
 ![Spectrum of a 32-pulse burst at the element, model at tt](model_spectrum.png)
 
@@ -263,13 +263,13 @@ Part of Cp2 is the nonlinear drain junction of M2, which can shift the Class E t
 
 | Junction share (%) | Steady drain peak (V) | Drain at M2 turn-on (V) | Efficiency (%) | Ldc2 at the least turn-on voltage (uH) |
 |---|---|---|---|---|
-| 1.5 (as drawn) | 7.17 | 0.40 | 69.8 | 1.381 |
-| 20 | 7.23 | 0.40 | 69.8 | 1.378 |
-| 20, transistors | 7.24 | 0.42 | 69.9 | |
-| 50 | 7.34 | 0.40 | 69.8 | 1.374 |
-| 50, transistors | 7.34 | 0.42 | 69.8 | |
-| 60 | 7.37 | 0.40 | 69.7 | 1.373 |
+| 1.5 (as drawn) | 7.06 | 0.42 | 68.4 | 1.374 |
+| 20 | 7.12 | 0.42 | 68.4 | 1.372 |
+| 20, transistors | 7.13 | 0.44 | 68.5 | |
+| 50 | 7.22 | 0.42 | 68.4 | 1.367 |
+| 50, transistors | 7.23 | 0.44 | 68.4 | |
+| 60 | 7.26 | 0.42 | 68.3 | 1.365 |
 
 ![Drain peak, tuning point and efficiency against the junction share, model at tt with two transistor runs](model_cp2_split.png)
 
-With the total held at its VDD2 value, a 60 % junction share raises the steady drain peak by 0.21 V (3 %) and barely moves the tuning point, so at this Cp2 the split is a weak lever. The margin of the drain peak at ff_cold (8.56 V against 10 V) is far larger than what the split moves at tt. The Cp2 value itself was set by the output tuning in doc/notes/output-tuning.md.
+With the total held at its VDD2 value, a 60 % junction share raises the steady drain peak by 0.20 V (3 %) and barely moves the tuning point, so at this Cp2 the split is a weak lever. The margin of the drain peak at ff_cold (8.56 V against 10 V) is far larger than what the split moves at tt. The Cp2 value itself was set by the output tuning in doc/notes/output-tuning.md.

@@ -30,13 +30,13 @@ model/cells.spice holds these subcircuits:
 | driver_stage_passives | G1 D1 VSS | Cp1 (two 27 um MIM units), R1 (res_high_po_1p41, L 10.2 um) and the 20 fF G1 wire load |
 | output_core_passives | D2 VSS | Cp2 (five 30 um MIM units) |
 
-The ports and their order are those of the transistor cells, so a deck swaps driver_stage for driver_stage_model and output_core for output_core_model and changes nothing else. The clamps switch on PD exactly as the transistors do, so the re-clamp works when a sequencer drives PD. The model cells also need the kit's device models for the MIM and the resistor, which the corner header ($SIGNOFF_HEADER) brings.
+The ports and their order are those of the transistor cells, so a deck swaps driver_stage for driver_stage_model and output_core for output_core_model and changes nothing else. The clamps switch on PD exactly as the transistors do, so the re-clamp works when the power-down block drives PD, as it does in the model bench. The model cells also need the kit's device models for the MIM and the resistor, which the corner header ($SIGNOFF_HEADER) brings.
 
-Gear integration (`option method=gear` in the control section) is recommended for a deck with the model. With the default trapezoidal rule the 0.5 nH and 0.2 pF pin networks of benches/board.sp ring near 16 GHz and hold the step near 9 ps, while gear takes a quarter of the steps for figures that agree within 0.05 %. That comparison was made at tt while the series resonator of benches/board.sp was still 2.8 uH and 10.3 pF (doc/notes/model-fitting.md).
+Gear integration (`option method=gear` in the control section) is recommended for a deck with the model. With the default trapezoidal rule the 0.5 nH and 0.2 pF pin networks of benches/board.sp ring near 16 GHz and hold the step near 9 ps, while gear takes a quarter of the steps for figures that agree within 0.05 %. That comparison was made at tt before commit de5665e, while the series resonator of benches/board.sp was still 2.8 uH and 10.3 pF, on the earlier chain of the model bench, which fed LX1 and LX2 from ramped ideal sources at the board side of the pins and drove PD from an ideal source until commit fa3eb7f (doc/notes/model-fitting.md).
 
-The passives in model/cells.spice are a copy of the schematics, so a change to Cp1, R1, the G1 wire load or Cp2 in xschem must be made in model/cells.spice as well. The characterisation subtracts the copy, not the schematic, so a copy that differs leaves the difference in the fitted switch. The planted fault tests/faults/r1_wrong_width.patch shows this. In a model bench run at ff_hot made with the earlier series resonator, R1 placed from the 0.35 um symbol made m1_kon fall from 0.195 to 0.058 S/V and the transistors' D1 peak over the run rise from 4.28 to 5.00 V, while the model's stayed at 4.27 V and its element amplitude still agreed within 0.01 %.
+The passives in model/cells.spice are a copy of the schematics, so a change to Cp1, R1, the G1 wire load or Cp2 in xschem must be made in model/cells.spice as well. The characterisation subtracts the copy, not the schematic, so a copy that differs leaves the difference in the fitted switch. The planted fault tests/faults/r1_wrong_width.patch shows this. In a model bench run at ff_hot made on that earlier chain, with the ideal sources and the 2.8 uH series resonator, R1 placed from the 0.35 um symbol made m1_kon fall from 0.195 to 0.058 S/V and the transistors' D1 peak over the run rise from 4.28 to 5.00 V, while the model's stayed at 4.27 V and its element amplitude still agreed within 0.01 %.
 
-In a deck bench of signoff the same loading is done by the configuration's [spice] keys, `osdi = ["build/model/switch.osdi"]` and `include = ["PARAMETER FILE", "model/cells.spice"]` in that order, with `option method=gear` among the init lines. That was checked once, with the earlier series resonator, on a scratch copy of the repository in which spice/yanpuls.spice instantiates driver_stage_model and output_core_model: the burst bench at tt (`signoff sim signoff/yanpuls.toml burst --corner tt --samples 0`), with the sequencer in d_cosim and the power-down block, headers and clamps as transistors, gave these figures against the transistor burst of the same bench. They have not been repeated on the present board network.
+In a deck bench of signoff the same loading is done by the configuration's [spice] keys, `osdi = ["build/model/switch.osdi"]` and `include = ["PARAMETER FILE", "model/cells.spice"]` in that order, with `option method=gear` among the init lines. That was checked once, before commit de5665e raised the series resonator from 2.8 uH and 10.3 pF, on a scratch copy of the repository in which spice/yanpuls.spice instantiates driver_stage_model and output_core_model: the burst bench at tt (`signoff sim signoff/yanpuls.toml burst --corner tt --samples 0`), with the sequencer in d_cosim and the power-down block, headers and clamps as transistors, gave these figures against the transistor burst of the same bench. They have not been repeated on the present board network or on commit fa3eb7f.
 
 | Burst figure at tt | Model in the assembly | Transistors |
 |---|---|---|
@@ -83,41 +83,47 @@ Each charge between two ports is given to exactly one switch. M2 takes every cha
 
 ## The model bench
 
-The bench `model` of signoff/yanpuls.toml runs `python3 -m model.bench` at each corner. It characterises the blocks into its run folder, then simulates one burst of the chain twice from the same drive, once with the transistor cells and once with the model cells: the trigger buffer as transistors, the driver stage and the output core, the wire loads of the assembly and the board network of benches/board.sp. The drive follows benches/core.sp. The supplies step up and PD falls half a cycle before the first of 32 trigger pulses at 45 % duty from 50 ohm, and PD rises 1 ns after the last pulse ends, which is the re-clamp. The output core in both runs is the extracted layout and the other cells are schematics.
+The bench `model` of signoff/yanpuls.toml runs `python3 -m model.bench` at each corner. It characterises the blocks into its run folder, then simulates one burst of the chain twice from the same drive, once with the transistor cells and once with the model cells. The chain holds the trigger buffer, the driver stage, the output core, the power-down block, the wire loads of the assembly and the board network of benches/board.sp, and only the driver stage and the output core are swapped for the model. The trigger buffer and the power-down block are transistors in both runs, so the headers HP1 and HP2, the 27 pF LX decaps and the PD buffer are the real cells. The output core in both runs is the extracted layout and the other cells are schematics.
 
-The steady element amplitude is taken as the burst bench takes it: half the peak-to-peak voltage of each of the ten trigger cycles before the re-clamp (the last falling edge of G1), and the least of the ten. model_error_pct is the difference between the model's and the transistors' amplitude, in percent of the transistors'. The bench also prints d1_peak_error_pct, the worse of the relative differences of the steady D1 peak (the ten cycles) and of the D1 peak over the whole run, both runs' amplitudes, D1 and D2 peaks and efficiencies, the CPU seconds of each run, and every parameter it fitted. A run or a fit that fails makes it exit with 1.
+The drive follows benches/core.sp. The three supplies ramp from 0 over 50 ns at the board side of their pins while WAKE is low, so the headers are open and PD holds the clamps on. WAKE and FIRE rise from 50 ohm, in place of the sequencer's pin buffers, half a cycle before the first of 32 trigger pulses, which comes at 150 ns at 45 % duty from 50 ohm. Both fall 1 ns after the last pulse ends, and the power-down block then raises PD and opens the headers, which is the re-clamp. Until commit fa3eb7f the chain fired the first trigger at 50 ns, fed LX1 and LX2 from ideal sources and drove PD from an ideal source.
 
-The figures below come from `signoff run signoff/yanpuls.toml` on commit 6505a4b, with the output core extracted. The row model_agreement (at most 8 %) is met at every corner.
+The steady element amplitude is taken as the burst bench takes it: half the peak-to-peak voltage of each of the ten trigger cycles before the re-clamp (the last falling edge of G1), and the least of the ten. model_error_pct is the difference between the model's and the transistors' amplitude, in percent of the transistors'. Efficiency is the power in Rm over the power drawn from the VDD2 supply (v(vdd2_b) times i(vsup2)) over the same ten cycles, at the board side of the VDD2 pin where the burst bench takes it at the pad, so the header HP2 and the power-down block's own current on VDD2 count against it. Before commit fa3eb7f the denominator was the power into LX2. The bench also prints d1_peak_error_pct, the worse of the relative differences of the steady D1 peak (the ten cycles) and of the D1 peak over the whole run, both runs' amplitudes, D1 and D2 peaks and efficiencies, the CPU seconds of each run, and every parameter it fitted. A run or a fit that fails makes it exit with 1.
+
+The figures below come from `signoff run signoff/yanpuls.toml` on commit fa3eb7f, with the output core extracted. The model rows come from the model and the transistor rows from the transistor cells. The rows model_agreement (at most 8 %) and model_gate_drive (at most 5 %) are met at every corner, with at most 0.179 % (ff_cold) and 0.283 % (ss_hot).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| model_error_pct (%) | 0.150 | 0.105 | 0.112 | 0.184 | 0.178 |
-| d1_peak_error_pct (%) | 0.240 | 0.269 | 0.284 | 0.210 | 0.193 |
-| Element amplitude (V), model | 7.453 | 6.558 | 6.522 | 8.398 | 8.449 |
-| Element amplitude (V), transistors | 7.465 | 6.565 | 6.529 | 8.413 | 8.465 |
-| D1 peak, steady (V), model | 3.088 | 2.820 | 2.818 | 3.341 | 3.339 |
-| D1 peak, steady (V), transistors | 3.095 | 2.828 | 2.826 | 3.348 | 3.346 |
-| D1 peak, whole run (V), model | 4.018 | 3.687 | 3.686 | 4.274 | 4.263 |
-| D1 peak, whole run (V), transistors | 4.026 | 3.696 | 3.695 | 4.279 | 4.268 |
-| D2 peak, whole run (V), model | 7.429 | 6.329 | 6.289 | 8.638 | 8.698 |
-| D2 peak, whole run (V), transistors | 7.441 | 6.341 | 6.297 | 8.649 | 8.713 |
-| Efficiency (%), model | 69.8 | 69.9 | 69.3 | 69.3 | 69.9 |
-| Efficiency (%), transistors | 69.9 | 70.0 | 69.4 | 69.5 | 70.0 |
-| CPU of the model run (s) | 2.7 | 2.7 | 2.6 | 2.6 | 2.6 |
-| CPU of the transistor run (s) | 46.2 | 45.0 | 45.3 | 46.8 | 51.2 |
+| model_error_pct (%) | 0.136 | 0.117 | 0.125 | 0.178 | 0.179 |
+| d1_peak_error_pct (%) | 0.242 | 0.261 | 0.283 | 0.201 | 0.192 |
+| Element amplitude (V), model | 7.339 | 6.424 | 6.389 | 8.275 | 8.342 |
+| Element amplitude (V), transistors | 7.349 | 6.431 | 6.397 | 8.290 | 8.357 |
+| D1 peak, steady (V), model | 3.070 | 2.784 | 2.795 | 3.327 | 3.326 |
+| D1 peak, steady (V), transistors | 3.078 | 2.792 | 2.803 | 3.334 | 3.332 |
+| D1 peak, whole run (V), model | 4.144 | 3.765 | 3.826 | 4.378 | 4.352 |
+| D1 peak, whole run (V), transistors | 4.153 | 3.774 | 3.837 | 4.384 | 4.357 |
+| D2 peak, steady (V), model | 7.060 | 6.016 | 5.973 | 8.225 | 8.288 |
+| D2 peak, steady (V), transistors | 7.072 | 6.025 | 5.981 | 8.241 | 8.305 |
+| D2 peak, whole run (V), model | 7.278 | 6.896 | 6.360 | 8.461 | 8.546 |
+| D2 peak, whole run (V), transistors | 7.289 | 6.841 | 6.340 | 8.474 | 8.560 |
+| Efficiency (%), model | 68.4 | 68.3 | 67.5 | 68.0 | 68.7 |
+| Efficiency (%), transistors | 68.5 | 68.4 | 67.6 | 68.1 | 68.8 |
+| CPU of the model run (s) | 14.3 | 13.0 | 12.2 | 12.1 | 10.9 |
+| CPU of the transistor run (s) | 25.1 | 23.3 | 23.2 | 23.2 | 22.9 |
 
-In that run the transistor burst took 45 to 51 s of one core at a corner and the model burst 2.6 to 2.7 s, and the characterisation adds about 6 s. The run shared the machine with other runs, so its CPU times are a guide only. Under the trapezoidal rule the model burst took 17.8 s at tt, in the comparison made with the earlier series resonator (doc/notes/model-fitting.md).
+The model reads 0.1 to 0.3 % low on the amplitude and on every peak, and 0.1 points low on efficiency. The D2 peak over the whole run is the exception at the slow corners, where the model reads 0.8 % high at ss_cold and 0.3 % high at ss_hot. In both runs that peak comes in the fourth trigger cycle at ss_cold and the sixth at ss_hot, against the eighth or ninth at the other corners.
 
-The element amplitude depends little on the gate drive, so the D1 peak is compared as well. In a run with the earlier series resonator and the M2 gate charge set to zero in the tt parameter file, the model's steady D1 peak rose to 3.44 V against 3.09 V on transistors (11 % high) while its element amplitude was still within 0.9 %. With the gate charge it is within 0.3 % at every corner.
+In that run the transistor burst took 23 to 25 s of one core at a corner and the model burst 11 to 14 s, and the characterisation adds about 6 s. The run shared the machine with other runs, so its CPU times are a guide only. The model run holds the power-down block as transistors. On commit 6505a4b, with the ideal sources in its place, the model burst took 2.6 to 2.7 s against 45 to 51 s on transistors. Under the trapezoidal rule the model burst took 17.8 s at tt, in the comparison made on the earlier chain with the 2.8 uH series resonator (doc/notes/model-fitting.md).
+
+The element amplitude depends little on the gate drive, so the D1 peak is compared as well. In a run on the earlier chain, with the ideal sources and the 2.8 uH series resonator, and with the M2 gate charge set to zero in the tt parameter file, the model's steady D1 peak rose to 3.44 V against 3.09 V on transistors (11 % high) while its element amplitude was still within 0.9 %. With the gate charge it is within 0.3 % at every corner.
 
 ## Parameters per corner
 
-Every value below is printed by the model bench at its corner in the same sign-off run and written to its model_params.spice. Capacitances are in farads, currents in amperes, conductance slopes in siemens per volt. The clamps' junction, diode and drain-charge parameters are zero at every corner (their charges sit in M2 and M3), and M4 has no gate-source charge. Ron is 1/G at Vds near zero, from model/switch.py, with the gate at the transistors' steady D1 peak for M2 and at the logic rail for M1.
+Every value below is printed by the model bench at its corner in the same sign-off run on commit fa3eb7f and written to its model_params.spice. The values equal those of the run on commit 6505a4b to the figures shown, because the characterisation runs the blocks alone and does not see the chain. Capacitances are in farads, currents in amperes, conductance slopes in siemens per volt. The clamps' junction, diode and drain-charge parameters are zero at every corner (their charges sit in M2 and M3), and M4 has no gate-source charge. Ron is 1/G at Vds near zero, from model/switch.py, with the gate at the transistors' steady D1 peak for M2 and at the logic rail for M1.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | M1 Ron at the logic rail (ohm) | 16.2 | 19.7 | 24.2 | 15.1 | 11.9 |
-| M2 Ron at the steady D1 peak (ohm) | 3.04 | 3.11 | 3.93 | 3.17 | 2.54 |
+| M2 Ron at the steady D1 peak (ohm) | 3.06 | 3.15 | 3.96 | 3.18 | 2.54 |
 | m1_vth | 0.8162 | 0.8947 | 0.8134 | 0.7208 | 0.8016 |
 | m1_vsub | 0.09553 | 0.08721 | 0.1089 | 0.1087 | 0.08737 |
 | m1_kon | 0.2389 | 0.2748 | 0.1861 | 0.1946 | 0.2851 |
@@ -197,25 +203,25 @@ Every value below is printed by the model bench at its corner in the same sign-o
 
 ## Records
 
-The records run the model at tt with the parameters of the model bench's tt run (build/model/tt/spec/model/tt/model_params.spice), which each target makes first if it is missing or older than the model. Each target prints its figures, keeps them in build/model/NAME.txt and draws its picture in doc/. The figures below come from `make model-load model-spectrum model-cp2-split` on the circuits of commit de5665e with the model of commit 7212444, and its tt bench run printed the same parameters and bench figures as the sign-off run above. Every figure comes from the model with the extracted output core's parameters, and those marked as transistors come from the extracted output core itself.
+The records run the model at tt with the parameters of the model bench's tt run (build/model/tt/spec/model/tt/model_params.spice), which each target makes first if it is missing or older than the model. Each target prints its figures, keeps them in build/model/NAME.txt and draws its picture in doc/. The figures below come from `make model-load model-spectrum model-cp2-split` on commit fa3eb7f, and its tt bench run printed the same parameters and bench figures as the sign-off run above, apart from the CPU times (13.5 s for the model run and 32.8 s on transistors). Every figure comes from the model with the extracted output core's parameters, and those marked as transistors come from the extracted output core itself.
 
 ### Efficiency against load
 
-`make model-load` sweeps Rm of the element from 1 to 4 kohm (the specification's element has 2 kohm) and runs the 32-pulse burst of the model bench at each value. Efficiency is the power in Rm over the VDD2 supply power in the steady window, as the burst bench takes it. The load at the drain is the impedance that the series resonator, the L-match and the element present at 33 MHz, from the values of benches/board.sp, with the inductor losses at Q 30. The records use the board network of benches/board.sp with the series resonator at 4.0 uH and 6.73 pF.
+`make model-load` sweeps Rm of the element from 1 to 4 kohm (the specification's element has 2 kohm) and runs the 32-pulse burst of the model bench at each value. Efficiency is the power in Rm over the power drawn from the VDD2 supply (v(vdd2_b) times i(vsup2)) in the steady window, as in the model bench. The load at the drain is the impedance that the series resonator, the L-match and the element present at 33 MHz, from the values of benches/board.sp, with the inductor losses at Q 30. The records use the board network of benches/board.sp with the series resonator at 4.0 uH and 6.73 pF.
 
 | Rm (kohm) | Load at the drain, R (ohm) | X (ohm) | Efficiency (%) | Element amplitude (V) |
 |---|---|---|---|---|
-| 1 | 369 | 233 | 71.3 | 4.26 |
-| 1.25 | 327 | 180 | 72.3 | 5.13 |
-| 1.5 | 292 | 148 | 72.1 | 5.94 |
-| 2 | 241 | 112 | 69.8 | 7.45 |
-| 2.5 | 206 | 95 | 66.7 | 8.80 |
-| 3 | 181 | 85 | 63.5 | 9.99 |
-| 4 | 149 | 74 | 57.5 | 11.99 |
+| 1 | 369 | 233 | 70.2 | 4.18 |
+| 1.25 | 327 | 180 | 71.1 | 5.05 |
+| 1.5 | 292 | 148 | 70.8 | 5.85 |
+| 2 | 241 | 112 | 68.4 | 7.34 |
+| 2.5 | 206 | 95 | 65.3 | 8.65 |
+| 3 | 181 | 85 | 62.0 | 9.80 |
+| 4 | 149 | 74 | 56.0 | 11.72 |
 
 ![Efficiency and element amplitude against the load, model at tt](model_load.png)
 
-doc/model_load.png is drawn by `make model-load` from the model. Efficiency stays within 69.8 to 72.3 % from 1 to 2 kohm, highest at 1.25 kohm, and falls to 57.5 % at 4 kohm, where the load at the drain has fallen to 149 ohm, about 0.6 of its value at 2 kohm. It stays above the specification's 50 % over the whole range. The element amplitude rises from 4.26 V at 1 kohm to 11.99 V at 4 kohm. An element below about 1.4 kohm would miss the specification's 5.5 V at tt, because 1.25 kohm gives 5.13 V and 1.5 kohm gives 5.94 V.
+doc/model_load.png is drawn by `make model-load` from the model. Efficiency stays within 68.4 to 71.1 % from 1 to 2 kohm, highest at 1.25 kohm, and falls to 56.0 % at 4 kohm, where the load at the drain has fallen to 149 ohm, about 0.6 of its value at 2 kohm. It stays above the specification's 50 % over the whole range. The element amplitude rises from 4.18 V at 1 kohm to 11.72 V at 4 kohm. An element below about 1.4 kohm would miss the specification's 5.5 V at tt, because 1.25 kohm gives 5.05 V and 1.5 kohm gives 5.85 V.
 
 ### Burst spectrum
 
@@ -224,12 +230,12 @@ doc/model_load.png is drawn by `make model-load` from the model. Efficiency stay
 | Harmonic | Model (dBc) | Transistors, model bench run (dBc) |
 |---|---|---|
 | 2nd (66 MHz) | -30.0 | -30.0 |
-| 3rd (99 MHz) | -49.5 | -49.4 |
-| 5th (165 MHz) | -68.7 | -68.5 |
+| 3rd (99 MHz) | -49.4 | -49.3 |
+| 5th (165 MHz) | -68.6 | -68.5 |
 
 ![Spectrum of a 32-pulse burst at the element, model at tt](model_spectrum.png)
 
-doc/model_spectrum.png is drawn by `make model-spectrum` from the model, over the whole run and relative to the 33 MHz line. The third harmonic of the steady burst is -49.5 dBc in the model and -49.4 dBc on transistors. The second harmonic is the strongest line above the carrier, at -30.0 dBc in both.
+doc/model_spectrum.png is drawn by `make model-spectrum` from the model, over the whole run and relative to the 33 MHz line. The third harmonic of the steady burst is -49.4 dBc in the model and -49.3 dBc on transistors. The second harmonic is the strongest line above the carrier, at -30.0 dBc in both.
 
 ### Split of Cp2 between junction and MIM
 
@@ -237,13 +243,13 @@ doc/model_spectrum.png is drawn by `make model-spectrum` from the model, over th
 
 | Junction share (%) | Diffusion scale k | MIM unit side (um) | Steady drain peak (V) | Drain peak, whole run (V) | Drain at M2 turn-on (V) | Efficiency (%) | Ldc2 at the least turn-on voltage (uH) |
 |---|---|---|---|---|---|---|---|
-| 1.5 | 1.0 | 30.0 | 7.17 | 7.43 | 0.40 | 69.8 | 1.381 |
-| 5 | 3.4 | 29.4 | 7.18 | 7.44 | 0.40 | 69.8 | 1.382 |
-| 10 | 6.8 | 28.6 | 7.20 | 7.46 | 0.40 | 69.8 | 1.380 |
-| 20 | 13.5 | 26.8 | 7.23 | 7.49 | 0.40 | 69.8 | 1.378 |
-| 35 | 23.7 | 23.9 | 7.28 | 7.53 | 0.40 | 69.8 | 1.376 |
-| 50 | 33.8 | 20.7 | 7.34 | 7.58 | 0.40 | 69.8 | 1.374 |
-| 60 | 40.6 | 18.2 | 7.37 | 7.62 | 0.40 | 69.7 | 1.373 |
+| 1.5 | 1.0 | 30.0 | 7.06 | 7.28 | 0.42 | 68.44 | 1.374 |
+| 5 | 3.4 | 29.4 | 7.07 | 7.29 | 0.42 | 68.43 | 1.374 |
+| 10 | 6.8 | 28.6 | 7.09 | 7.30 | 0.42 | 68.43 | 1.374 |
+| 20 | 13.5 | 26.8 | 7.12 | 7.34 | 0.42 | 68.41 | 1.372 |
+| 35 | 23.7 | 23.9 | 7.17 | 7.38 | 0.42 | 68.39 | 1.370 |
+| 50 | 33.8 | 20.7 | 7.22 | 7.43 | 0.42 | 68.36 | 1.367 |
+| 60 | 40.6 | 18.2 | 7.26 | 7.46 | 0.42 | 68.35 | 1.365 |
 
 The first row is the design as drawn, whose drain diffusion is 1.5 % of Cp2 at VDD2. Every figure but the last column is at Ldc2 of 1.78 uH. The drain at turn-on is the largest D2 voltage in the steady window at the moments D1 rises through 1 V.
 
@@ -251,13 +257,13 @@ Two transistor runs anchor the curve. They use the extracted core with the drain
 
 | Junction share (%) | Run | Steady drain peak (V) | Drain at turn-on (V) | Efficiency (%) | Element amplitude (V) |
 |---|---|---|---|---|---|
-| 20 | transistors (extracted core, scaled diffusion) | 7.239 | 0.417 | 69.91 | 7.482 |
-| 20 | model | 7.230 | 0.402 | 69.79 | 7.472 |
-| 50 | transistors (extracted core, scaled diffusion) | 7.343 | 0.417 | 69.84 | 7.510 |
-| 50 | model | 7.335 | 0.397 | 69.75 | 7.502 |
+| 20 | transistors (extracted core, scaled diffusion) | 7.131 | 0.440 | 68.53 | 7.366 |
+| 20 | model | 7.121 | 0.417 | 68.41 | 7.356 |
+| 50 | transistors (extracted core, scaled diffusion) | 7.231 | 0.442 | 68.45 | 7.393 |
+| 50 | model | 7.221 | 0.415 | 68.36 | 7.383 |
 
 ![Drain peak, tuning point and efficiency against the junction share, model at tt with two transistor runs](model_cp2_split.png)
 
-doc/model_cp2_split.png is drawn by `make model-cp2-split`. The lines are the model and the crosses the transistor runs on the scaled extracted core. The crosses lie within 0.01 V of the model's drain peak and about 0.1 point above its efficiency, and the transistors' drain is up to 0.02 V higher at turn-on. The tuned curves are taken at the swept Ldc2 nearest the least turn-on voltage (1.42 uH), not at the interpolated value.
+doc/model_cp2_split.png is drawn by `make model-cp2-split`. The lines are the model and the crosses the transistor runs on the scaled extracted core. The crosses lie 0.011 V above the model's drain peak and 0.08 to 0.12 points above its efficiency, and the transistors' drain is 0.02 to 0.03 V higher at turn-on. The tuned curves are taken at the swept Ldc2 nearest the least turn-on voltage (1.42 uH), not at the interpolated value.
 
-With Cp2 held at its value at VDD2, the junction moves the drain peak up by 0.21 V (3 %) from the drawn split to a 60 % share and costs 0.08 points of efficiency. The junction's capacitance is above its VDD2 value over the low part of the swing and below it over the high part, which is the likely reason that the tuning hardly moves. The least turn-on voltage moves from 1.38 to 1.37 uH of Ldc2. At the nearest swept Ldc2 (1.42 uH) the drain rings about 0.4 V below ground before M2 turns on, so the drain diode conducts, and efficiency falls to 69.0 %. The design's 1.78 uH leaves 0.40 V at turn-on with no diode conduction and gives the best efficiency of the sweep. Held at its VDD2 value, the split is a weak lever on the drain peak at this Cp2.
+With Cp2 held at its value at VDD2, the junction moves the drain peak up by 0.20 V (3 %) from the drawn split to a 60 % share and costs 0.09 points of efficiency. The junction's capacitance is above its VDD2 value over the low part of the swing and below it over the high part, which is the likely reason that the tuning hardly moves. The least turn-on voltage moves from 1.374 to 1.365 uH of Ldc2. At the nearest swept Ldc2 (1.42 uH) the drain rings 0.35 to 0.40 V below ground before M2 turns on, so the drain diode conducts, and efficiency falls to 67.3 %. The design's 1.78 uH leaves 0.42 V at turn-on with no diode conduction. Its efficiency is 0.01 to 0.02 points below that of 1.96 uH, the best of the sweep at every share. Held at its VDD2 value, the split is a weak lever on the drain peak at this Cp2.

@@ -9,3 +9,7 @@ With FIRE high and TRIG low at the operating point, M1 is off, so D1 sits at VDD
 ## Fix
 
 The bench now follows the wake of the burst: D1 and D2 are clamped, and the supplies and PD switch half a cycle before the first trigger, as the sequencer and headers do. The drain then peaks at 7.91 V at tt and 9.34 V at ff_cold on the schematic core (`signoff sim signoff/output_core.toml core --corner C`), in line with the burst.
+
+## Ideal feeds replaced
+
+The fixed bench still drove LX1 and LX2 from ramped sources at the board side of the pins and PD from an ideal source, so ideal switches stood in for the headers and the PD buffer. It now holds the power-down block's schematic as well: the supplies ramp while WAKE is low, and WAKE and FIRE rise from 50 ohm half a cycle before the first trigger, so the headers, the LX decaps and the PD buffer are the real cells. The model bench's chain (model/chain.py) was changed the same way. The drain peak at ff_cold fell from 8.71 V to 8.56 V, the same as the burst's, because the header drop and the LX decaps now sit in the feed (`signoff sim signoff/output_core.toml core --corner tt,ff_cold`, extracted core).
