@@ -19,10 +19,11 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# en is asynchronous and its release is synchronised by en_sampled, so only
-# a bound on its delay to every reset pin is kept, and no hold check
-set_max_delay -ignore_clock_latency -from [get_ports en] $shortest_phase
-set_false_path -hold -from [get_ports en]
+# en and the watchdog's timeout are asynchronous and their release is
+# synchronised by en_sampled, so only a bound on their delay to every reset pin
+# is kept, and no hold check
+set_max_delay -ignore_clock_latency -from [get_ports {en timeout}] $shortest_phase
+set_false_path -hold -from [get_ports {en timeout}]
 
 # nb is static during a burst, so it keeps only a bound and no hold check
 set_max_delay -ignore_clock_latency -from [get_ports nb*] $shortest_phase

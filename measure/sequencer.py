@@ -31,6 +31,14 @@ WIDTH_TOLERANCE = 1e-9
 RECLAMP_BOUND = 5e-9
 CLAMP_BOUND = 5e-9
 
+# a trigger that stops while EN is high is re-clamped by the watchdog 2 to 5
+# periods after its last rising edge. It stays stopped for STOP_CYCLES, longer
+# than the latest re-clamp, and may then run on with EN high.
+TIMEOUT_EARLIEST = 60e-9
+TIMEOUT_LATEST = 152e-9
+STOP_CYCLES = 5
+RESUME_CYCLES = 3
+
 # a drain pulse is D2 above VDD2 while TRIG is high. The bump at clamp release,
 # the ring after M2 turns on and the ring after EN falls stay in the low phase.
 DRAIN_PULSE = 1.0
@@ -49,6 +57,13 @@ class Burst:
     count: int
     cut: int = 0
     phase: str = "rise"
+    stop: str = ""
+    after: int = 0
+    resume: bool = False
+
+    @property
+    def passed(self):
+        return self.after if self.stop else self.cut or self.count
 
 
 @dataclass(frozen=True)
@@ -66,6 +81,10 @@ CASES = (
     Case("n63", (Burst(63),)),
     Case("en_drop", (Burst(32, cut=6),)),
     Case("en_again", (Burst(3), Burst(3))),
+    Case("stuck_high", (Burst(32, stop="high", after=6),)),
+    Case("stuck_low", (Burst(32, stop="low", after=6),)),
+    Case("timeout_again", (Burst(3, stop="low", after=1, resume=True), Burst(3))),
+    Case("timeout_n63", (Burst(63, stop="high", after=2),)),
 )
 
 
@@ -85,7 +104,10 @@ def schedule(cases=CASES):
         for burst in case.bursts:
             offset = 0.5 if burst.phase == "fall" else 0.0
             enable = START + (edge + offset) * PERIOD + EN_DELAY
-            if burst.cut:
+            if burst.stop:
+                cycles = 1 + burst.after + STOP_CYCLES + (RESUME_CYCLES if burst.resume else 1)
+                disable = START + (edge + cycles) * PERIOD + EN_DELAY
+            elif burst.cut:
                 # a quarter period into the pulse that EN cuts
                 disable = START + (edge + 1 + burst.cut + 0.25) * PERIOD
                 cycles = 1 + burst.cut
@@ -101,12 +123,47 @@ def schedule(cases=CASES):
     return planned, stop
 
 
+def trigger_edges(planned, stop):
+    """Rising and falling edges of TRIG, in seconds, on the grid of rising edge j at
+    START + j*PERIOD and 50 % duty. A trigger that stops loses STOP_CYCLES rising and
+    falling edges after the rise of its last passed pulse, high from that rise or low
+    from the fall that ends the pulse."""
+    count = int(round((stop - START) / PERIOD))
+    rising = set(range(count))
+    falling = set(range(count))
+    for item in planned:
+        burst = item.burst
+        if not burst.stop:
+            continue
+        last = int(round((item.enable - EN_DELAY - START) / PERIOD - (0.5 if burst.phase == "fall" else 0.0)))
+        final = last + 1 + burst.after
+        rising -= set(range(final + 1, final + 1 + STOP_CYCLES))
+        held = final if burst.stop == "high" else final + 1
+        falling -= set(range(held, held + STOP_CYCLES))
+    rises = START + PERIOD * np.array(sorted(rising), dtype=float)
+    falls = START + PERIOD * (np.array(sorted(falling), dtype=float) + 0.5)
+    return rises, falls
+
+
 def pwl(points):
     return " ".join(f"{time:.6e} {value}" for time, value in points)
 
 
-def stimulus(planned):
-    """PWL sources of EN and NB, driven from 50 ohm. NB changes only while EN is low."""
+def trigger_source(rises, falls):
+    points = [(0.0, 0)]
+    for time, level in sorted([(edge, "{vdd}") for edge in rises] + [(edge, 0) for edge in falls]):
+        previous = "{vdd}" if level == 0 else 0
+        points += [(time, previous), (time + EDGE, level)]
+    lines = []
+    for start in range(0, len(points), 8):
+        lines.append(("vtrig trig_s 0 pwl(" if start == 0 else "+ ") + pwl(points[start:start + 8]))
+    return "\n".join(lines) + ")\nrtrig trig_s trig_b 50"
+
+
+def stimulus(planned, stop=None):
+    """PWL sources of TRIG, EN and NB, driven from 50 ohm. NB changes only while EN is low."""
+    if stop is None:
+        stop = schedule()[1]
     enable = [(0.0, 0)]
     bits = [[(0.0, 0)] for _ in range(6)]
     for item in planned:
@@ -118,7 +175,8 @@ def stimulus(planned):
             previous = bits[bit][-1][1]
             if level != previous:
                 bits[bit] += [(change, previous), (change + EDGE, level)]
-    lines = [f"ven en_s 0 pwl({pwl(enable)})", "ren en_s en_b 50"]
+    lines = [trigger_source(*trigger_edges(planned, stop))]
+    lines += [f"ven en_s 0 pwl({pwl(enable)})", "ren en_s en_b 50"]
     for bit in range(6):
         lines += [f"vnb{bit} nb{bit}_s 0 pwl({pwl(bits[bit])})", f"rnb{bit} nb{bit}_s nb{bit}_b 50"]
     return "\n".join(lines) + "\n"
@@ -197,18 +255,24 @@ def check_burst(wave, item, window_end, levels):
             fail(f"G1 rises at {rise:.4e} s with no TRIG edge before it")
         else:
             passed.append(int(index[-1]))
-    expected = burst.cut or burst.count
+    expected = burst.passed
     wanted = list(range(last + 2, last + 2 + expected))
     if passed != wanted:
         fail(f"G1 passes {len(passed)} pulses on TRIG edges {offsets(passed, last)}, "
              f"expected {expected} on {offsets(wanted, last)}")
 
     # full width, so no runt, except the pulse that EN cuts
+    held = None
+    if burst.stop == "high" and last + 1 + burst.after < len(trig_rises):
+        held = trig_rises[last + 1 + burst.after]
     for rise in g1_rises:
         if burst.cut and rise < disable < rise + PERIOD / 2:
             continue
         fall = g1_falls[g1_falls > rise]
         trig = trig_rises[trig_rises <= rise].max()
+        # the pulse that TRIG holds high ends at the watchdog's re-clamp
+        if held is not None and trig == held:
+            continue
         trig_fall = trig_falls[trig_falls > trig]
         if len(fall) == 0 or len(trig_fall) == 0:
             fail(f"G1 pulse at {rise:.4e} s does not end")
@@ -242,14 +306,17 @@ def check_burst(wave, item, window_end, levels):
         first = trig_rises[last + 2]
         if not opening < releases[0] < first:
             fail(f"PD falls at {releases[0]:.4e} s, outside {opening:.4e} to {first:.4e} s")
-        if burst.cut:
-            reference, bound = disable, CLAMP_BOUND
+        if burst.stop:
+            reference, earliest, bound = trig_rises[last + 1 + burst.after], TIMEOUT_EARLIEST, TIMEOUT_LATEST
+        elif burst.cut:
+            reference, earliest, bound = disable, 0.0, CLAMP_BOUND
         else:
             final = trig_rises[last + 1 + burst.count]
-            reference, bound = trig_falls[trig_falls > final][0], RECLAMP_BOUND
+            reference, earliest, bound = trig_falls[trig_falls > final][0], 0.0, RECLAMP_BOUND
         reclamp = clamps[0] - reference
-        if not 0 < reclamp <= bound:
-            fail(f"PD rises {reclamp * 1e9:.2f} ns after its edge, bound 0 to {bound * 1e9:.1f} ns")
+        if not earliest < reclamp <= bound:
+            fail(f"PD rises {reclamp * 1e9:.2f} ns after its edge, "
+                 f"bound {earliest * 1e9:.0f} to {bound * 1e9:.1f} ns")
         elif not burst.cut:
             held = wave.maximum("v(d2)", clamps[0] + PERIOD, window_end)
             if held > DRAIN_CLAMPED * levels.vdd2:
@@ -264,7 +331,7 @@ def check_burst(wave, item, window_end, levels):
         swing = wave.peak_to_peak("v(elem)", enable, window_end)
         if swing > ELEMENT_QUIET:
             fail(f"element swings {swing:.3f} V with NB = 0")
-    elif burst.count >= 32 and not burst.cut:
+    elif burst.count >= 32 and not burst.cut and not burst.stop:
         final = trig_rises[last + 1 + burst.count]
         amplitude = cycle_amplitudes(wave, "v(elem)", final - (STEADY_CYCLES - 1) * PERIOD, STEADY_CYCLES).min()
         if amplitude < ELEMENT_MIN:
@@ -282,15 +349,18 @@ def offsets(indices, last):
 
 
 def check_run(wave, planned, levels):
+    """Failures, the re-clamp delays of the bursts that end normally, and those of
+    the watchdog's re-clamps, each in run order."""
     failures = []
     reclamps = []
+    timeouts = []
     for position, item in enumerate(planned):
         window_end = planned[position + 1].enable if position + 1 < len(planned) else wave.end
         found, reclamp = check_burst(wave, item, window_end, levels)
         failures += found
         if reclamp is not None:
-            reclamps.append(reclamp)
-    return failures, reclamps
+            (timeouts if item.burst.stop else reclamps).append(reclamp)
+    return failures, reclamps, timeouts
 
 
 def read_levels(header):
@@ -341,11 +411,11 @@ def run_chain(folder, header, netlist, chain, model_lines, control_lines, step):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "assembly.spice").write_text(assembly(chain))
     (folder / "sequencer.spice").write_text(cosim_wrapper(folder))
-    (folder / "stimulus.spice").write_text(stimulus(planned))
+    (folder / "stimulus.spice").write_text(stimulus(planned, stop))
     template = Template((ROOT / "benches" / "sequencer" / "chain.sp").read_text())
     deck = template.substitute(
-        header=header, netlist=netlist, model=model_lines, control=control_lines, root=ROOT, period=f"{PERIOD:.9e}",
-        edge=f"{EDGE:.3e}", start=f"{START:.3e}", stop=f"{stop:.6e}", step=step,
+        header=header, netlist=netlist, model=model_lines, control=control_lines, root=ROOT,
+        stop=f"{stop:.6e}", step=step,
     )
     (folder / "chain.sp").write_text(deck)
     (folder / "sequencer.dat").unlink(missing_ok=True)
@@ -405,7 +475,7 @@ def main(argv=None):
         levels = read_levels(arguments.header)
         wave, planned, cpu = run_chain(folder, arguments.header, arguments.netlist, arguments.chain,
                                        model_lines, control_lines, arguments.step)
-        failures, reclamps = check_run(wave, planned, levels)
+        failures, reclamps, timeouts = check_run(wave, planned, levels)
     except MeasureError as error:
         print(f"measure.sequencer: error: {error}", file=sys.stderr)
         return 1
@@ -415,6 +485,9 @@ def main(argv=None):
     print(f"unknown_outputs = {unknown}")
     if reclamps:
         print(f"reclamp_delay_ns = {1e9 * max(reclamps):.4g}")
+    if timeouts:
+        print(f"timeout_reclamp_min_ns = {1e9 * min(timeouts):.4g}")
+        print(f"timeout_reclamp_max_ns = {1e9 * max(timeouts):.4g}")
     if cpu is not None:
         print(f"chain_cpu_s = {cpu:.4g}")
     return 0

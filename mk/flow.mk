@@ -31,7 +31,7 @@ $(FLOW_BUILD)/sequencer_powered.v: $(FLOW_RESULTS)/6_final.odb flow/netlist.tcl
 $(FLOW_BUILD)/sequencer.spice: $(FLOW_BUILD)/sequencer_powered.v flow/spice.tcl
 	SEQUENCER_POWERED=$< SEQUENCER_STUBS=$(FLOW_BUILD)/kit_stubs.v SEQUENCER_SPICE=$@.part \
 	  $(YOSYS) -q -l $(FLOW_BUILD)/spice.log -c flow/spice.tcl
-	@grep -qx '.SUBCKT sequencer en fire trig wake VSS VDD nb_0 nb_1 nb_2 nb_3 nb_4 nb_5' $@.part || \
+	@grep -qx '.SUBCKT sequencer en fire timeout trig wake VSS VDD nb_0 nb_1 nb_2 nb_3 nb_4 nb_5' $@.part || \
 	  { echo "$@: ports differ from those that spice/sequencer_gates.spice connects"; exit 1; }
 	mv $@.part $@
 

@@ -1,4 +1,4 @@
-.subckt sequencer_io TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 WAKE FIRE VDDL VSS
+.subckt sequencer_io TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 TIMEOUT WAKE FIRE VDDL VSS
 
 * input cells
 xtrig TRIG VSS VSS VDDL VDDL trig_buf sky130_fd_sc_hd__buf_1
@@ -9,14 +9,15 @@ xnb2 NB2 VSS VSS VDDL VDDL nb2_buf sky130_fd_sc_hd__buf_1
 xnb3 NB3 VSS VSS VDDL VDDL nb3_buf sky130_fd_sc_hd__buf_1
 xnb4 NB4 VSS VSS VDDL VDDL nb4_buf sky130_fd_sc_hd__buf_1
 xnb5 NB5 VSS VSS VDDL VDDL nb5_buf sky130_fd_sc_hd__buf_1
+xtimeout TIMEOUT VSS VSS VDDL VDDL timeout_buf sky130_fd_sc_hd__buf_1
 
 * input bridges
-atrig [%vd(trig_buf VSS) %vd(en_buf VSS)] [trig_d en_d] sequencer_adc
+atrig [%vd(trig_buf VSS) %vd(en_buf VSS) %vd(timeout_buf VSS)] [trig_d en_d timeout_d] sequencer_adc
 anb [%vd(nb5_buf VSS) %vd(nb4_buf VSS) %vd(nb3_buf VSS) %vd(nb2_buf VSS) %vd(nb1_buf VSS) %vd(nb0_buf VSS)]
 + [nb5_d nb4_d nb3_d nb2_d nb1_d nb0_d] sequencer_adc
 
-* sequencer rtl, vector nb is passed msb first
-acore [trig_d en_d nb5_d nb4_d nb3_d nb2_d nb1_d nb0_d] [wake_d fire_d] sequencer_rtl
+* sequencer rtl, inputs in the order of its ports, vector nb msb first
+acore [trig_d en_d nb5_d nb4_d nb3_d nb2_d nb1_d nb0_d timeout_d] [wake_d fire_d] sequencer_rtl
 
 * output bridges
 aout [wake_d fire_d] [%vd(wake_in VSS) %vd(fire_in VSS)] sequencer_dac

@@ -2,6 +2,6 @@
 
 .include ../build/flow/sequencer.spice
 
-.subckt sequencer_io TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 WAKE FIRE VDDL VSS
-xcore EN FIRE TRIG WAKE VSS VDDL NB0 NB1 NB2 NB3 NB4 NB5 sequencer
+.subckt sequencer_io TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 TIMEOUT WAKE FIRE VDDL VSS
+xcore EN FIRE TIMEOUT TRIG WAKE VSS VDDL NB0 NB1 NB2 NB3 NB4 NB5 sequencer
 .ends sequencer_io

@@ -6,7 +6,12 @@
 .subckt yanpuls TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 VDDL VDD1 VDD2 VSS LX1 LX2 D1 D2
 
 * burst sequencer with its pin buffers
-xsequencer TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 WAKE FIRE VDDL VSS sequencer_io
+xsequencer TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 TIMEOUT WAKE FIRE VDDL VSS sequencer_io
+
+* missing-trigger watchdog, with its runs from the trigger pin and to the sequencer
+xwatchdog TRIG EN WAKE TIMEOUT VDDL VSS watchdog
+cwire_trig_watchdog TRIG VSS 10f
+cwire_timeout TIMEOUT VSS 20f
 
 * class e chain
 xtrig TRIG FIRE G1 VDDL VSS trig_buffer

@@ -4,7 +4,8 @@
 module reset_case #(
     parameter string NAME       = "",
     parameter bit    EN_UNKNOWN = 1'b0,
-    parameter bit    TRIG_EARLY = 1'b0
+    parameter bit    TRIG_EARLY = 1'b0,
+    parameter bit    TIMEOUT_UNKNOWN = 1'b0
 ) (
     output int unknowns,
     output bit started_unknown,
@@ -22,6 +23,7 @@ module reset_case #(
     logic       trig = 1'b0;
     logic       en   = EN_UNKNOWN ? 1'bx : 1'b1;
     logic [5:0] nb   = 6'd3;
+    logic       timeout = TIMEOUT_UNKNOWN ? 1'bx : 1'b0;
     logic       wake;
     logic       fire;
     bit         watching = 1'b0;
@@ -30,6 +32,7 @@ module reset_case #(
         .trig(trig),
         .en  (en),
         .nb  (nb),
+        .timeout(timeout),
         .wake(wake),
         .fire(fire)
     );
@@ -64,6 +67,8 @@ module reset_case #(
         #(EN_FALL - 1.0 - $realtime);
         started_unknown = $isunknown({wake, fire});
         #1.0 en = 1'b0;
+        // the watchdog's latch is clear once en is low
+        timeout = 1'b0;
         #SETTLE;
         watching = 1'b1;
         check("reset");
@@ -89,9 +94,9 @@ endmodule
 
 module sequencer_reset_tb;
 
-    int unknowns[3];
-    bit started_unknown[3];
-    bit done[3];
+    int unknowns[4];
+    bit started_unknown[4];
+    bit done[4];
 
     reset_case #(.NAME("en high, trig idle"))
         idle (.unknowns(unknowns[0]), .started_unknown(started_unknown[0]), .done(done[0]));
@@ -99,12 +104,14 @@ module sequencer_reset_tb;
         running (.unknowns(unknowns[1]), .started_unknown(started_unknown[1]), .done(done[1]));
     reset_case #(.NAME("en unknown"), .EN_UNKNOWN(1'b1), .TRIG_EARLY(1'b1))
         unknown (.unknowns(unknowns[2]), .started_unknown(started_unknown[2]), .done(done[2]));
+    reset_case #(.NAME("timeout unknown"), .TIMEOUT_UNKNOWN(1'b1), .TRIG_EARLY(1'b1))
+        watchdog (.unknowns(unknowns[3]), .started_unknown(started_unknown[3]), .done(done[3]));
 
     initial begin
         int total;
 
         #2000;
-        if (!(done[0] && done[1] && done[2]))
+        if (!(done[0] && done[1] && done[2] && done[3]))
             $fatal(1, "sequencer_reset_tb: a case did not finish");
 
         // with en high from time zero nothing but the reset can clear the flops,
@@ -112,7 +119,7 @@ module sequencer_reset_tb;
         if (!started_unknown[0] || !started_unknown[1])
             $fatal(1, "sequencer_reset_tb: outputs known before the first reset");
 
-        total = unknowns[0] + unknowns[1] + unknowns[2];
+        total = unknowns[0] + unknowns[1] + unknowns[2] + unknowns[3];
         $display("unknown_outputs = %0d", total);
         $finish;
     end

@@ -10,10 +10,13 @@ module sequencer_tb;
     logic       trig = 1'b0;
     logic       en   = 1'b0;
     logic [5:0] nb   = 6'd0;
+    logic       timeout = 1'b0;
     logic       wake;
     logic       fire;
 
     logic       trig_running = 1'b0;
+    logic       trig_stopped = 1'b0;
+    logic       hold_high    = 1'b0;
     int         errors       = 0;
     int         passed       = 0;
     realtime    last_rise;
@@ -23,16 +26,18 @@ module sequencer_tb;
         .trig(trig),
         .en  (en),
         .nb  (nb),
+        .timeout(timeout),
         .wake(wake),
         .fire(fire)
     );
 
-    // trigger source
+    // trigger source, which can stop low before a rising edge or high before a falling edge
     always begin
-        wait (trig_running);
+        wait (trig_running && !trig_stopped);
         trig = 1'b1;
         last_rise = $realtime;
         #HALF;
+        wait (!hold_high);
         trig = 1'b0;
         last_fall = $realtime;
         #HALF;
@@ -49,9 +54,9 @@ module sequencer_tb;
         if (fire === 1'b1)
             passed++;
 
-    // outputs move only while trig is low, unless en clears them
+    // outputs move only while trig is low, unless en or timeout clears them
     always @(wake or fire) begin
-        if (trig !== 1'b0 && en !== 1'b0) begin
+        if (trig !== 1'b0 && en !== 1'b0 && timeout !== 1'b1) begin
             $display("FAIL %0t: wake/fire changed while trig is high", $time);
             errors++;
         end
@@ -68,6 +73,14 @@ module sequencer_tb;
     always @(wake or fire or trig) begin
         if ((^{wake, fire}) === 1'bx) begin
             $display("FAIL %0t: wake %b fire %b unknown", $time, wake, fire);
+            errors++;
+        end
+    end
+
+    // nothing wakes while the watchdog holds timeout
+    always @(posedge wake or posedge fire) begin
+        if (timeout === 1'b1) begin
+            $display("FAIL %0t: wake %b fire %b rose with timeout high", $time, wake, fire);
             errors++;
         end
     end
@@ -156,6 +169,57 @@ module sequencer_tb;
         end
     endtask
 
+    // TRIG stops after the given number of passed pulses, high within the last
+    // one or low after it, and the watchdog's timeout follows three periods later.
+    // TRIG then resumes with en still high, and the burst after en falls is full.
+    task automatic timed_out(input int count, input int after_pulses, input bit stuck_high);
+        int stop_at;
+
+        en = 1'b0;
+        timeout = 1'b0;
+        nb = count[5:0];
+        #(2.0 * PERIOD);
+        passed = 0;
+        @(posedge trig);
+        #SKEW en = 1'b1;
+        wait (passed == after_pulses);
+        if (stuck_high)
+            hold_high = 1'b1;
+        else begin
+            @(negedge trig);
+            trig_stopped = 1'b1;
+        end
+
+        #(3.0 * PERIOD);
+        if (passed != after_pulses || wake !== 1'b1 || fire !== 1'b1) begin
+            $display("FAIL timeout nb=%0d: passed %0d, wake %b fire %b with trig stopped %s",
+                     count, passed, wake, fire, stuck_high ? "high" : "low");
+            errors++;
+        end
+        timeout = 1'b1;
+        #0.001;
+        if (wake !== 1'b0 || fire !== 1'b0) begin
+            $display("FAIL timeout nb=%0d: wake %b fire %b after timeout", count, wake, fire);
+            errors++;
+        end
+
+        // resumed trigger, en and timeout still high
+        #(2.0 * PERIOD);
+        stop_at = passed;
+        hold_high = 1'b0;
+        trig_stopped = 1'b0;
+        repeat (count + 4) @(negedge trig);
+        if (passed != stop_at || wake !== 1'b0 || fire !== 1'b0) begin
+            $display("FAIL timeout nb=%0d: %0d pulses passed after the trigger resumed", count, passed - stop_at);
+            errors++;
+        end
+
+        // en low clears the watchdog's latch
+        en = 1'b0;
+        #1.0 timeout = 1'b0;
+        burst(count, 0);
+    endtask
+
     initial begin
         // power-up with en low and trig idle, then enable
         #(3.0 * PERIOD);
@@ -187,6 +251,12 @@ module sequencer_tb;
 
         abort(32, 5);
         burst(32, 0);
+
+        timed_out(32, 5, 1'b1);
+        timed_out(32, 9, 1'b0);
+        timed_out(63, 62, 1'b1);
+        timed_out(63, 40, 1'b0);
+        timed_out(2, 1, 1'b0);
 
         en = 1'b0;
         #(2.0 * PERIOD);

@@ -29,47 +29,99 @@ def clean(tmp_path_factory):
 
 
 def test_ideal_sequence_passes(clean):
-    failures, reclamps = clean
+    failures, reclamps, timeouts = clean
     assert failures == []
-    assert len(reclamps) == 8
+    assert len(reclamps) == 9
     assert max(reclamps) == pytest.approx(cases.PD_DELAY, abs=0.05e-9)
+    assert timeouts == pytest.approx([cases.TIMEOUT] * 4, abs=0.05e-9)
 
 
 def test_extra_pulse_counts_in_every_burst(tmp_path):
-    failures, _ = measured(tmp_path, extra_pulse=1)
+    failures, _, _ = measured(tmp_path, extra_pulse=1)
     missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
-    assert missed == {"n1", "n2", "en_after_fall", "n32", "n63", "en_drop", "en_again"}
+    assert missed == {"n1", "n2", "en_after_fall", "n32", "n63", "en_drop", "en_again",
+                      "stuck_high", "stuck_low", "timeout_again", "timeout_n63"}
     assert any(failure.startswith("n32: D2 pulses in 33 cycles") for failure in failures)
 
 
 def test_reclamp_on_rising_edge_fails(tmp_path):
-    failures, reclamps = measured(tmp_path, clamp_on_rise=True)
+    failures, reclamps, _ = measured(tmp_path, clamp_on_rise=True)
     late = [failure for failure in failures if "PD rises" in failure]
-    assert len(late) == 7
+    assert len(late) == 8
     assert max(reclamps) == pytest.approx(0.5 * sequencer.PERIOD + cases.PD_DELAY, abs=0.05e-9)
 
 
-@pytest.mark.parametrize("step", [0.15e-9, -0.15e-9])
+@pytest.mark.parametrize("step", [0.1e-9, -0.1e-9])
 def test_latest_reclamp_in_either_order(tmp_path, step):
-    failures, reclamps = measured(tmp_path, delay_step=step)
+    failures, reclamps, _ = measured(tmp_path, delay_step=step)
     assert failures == []
     planned, _ = sequencer.schedule()
-    delays = [cases.PD_DELAY + step * position for position, item in enumerate(planned) if item.burst.count]
+    delays = [cases.PD_DELAY + step * position for position, item in enumerate(planned)
+              if item.burst.count and not item.burst.stop]
     assert reclamps == pytest.approx(delays, abs=0.05e-9)
     assert max(reclamps) == pytest.approx(max(delays), abs=0.05e-9)
 
 
 def test_runt_pulse_fails(tmp_path):
-    failures, _ = measured(tmp_path, runt=True)
+    failures, _, _ = measured(tmp_path, runt=True)
     assert any("n32" in failure and "wide" in failure for failure in failures)
 
 
 def test_element_swing_without_pulses_fails(tmp_path):
-    failures, _ = measured(tmp_path, element_swing=True)
+    failures, _, _ = measured(tmp_path, element_swing=True)
     assert [failure for failure in failures if failure.startswith("n0:")] == [
         next(failure for failure in failures if failure.startswith("n0:"))
     ]
     assert "element swings" in next(failure for failure in failures if failure.startswith("n0:"))
+
+
+@pytest.mark.parametrize("timeout", [55e-9, 160e-9])
+def test_timeout_outside_its_window_fails(tmp_path, timeout):
+    failures, _, timeouts = measured(tmp_path, timeout=timeout)
+    missed = [failure.split(":")[0] for failure in failures]
+    assert missed == ["stuck_high", "stuck_low", "timeout_again", "timeout_n63"]
+    assert all("PD rises" in failure for failure in failures)
+    assert timeouts == pytest.approx([timeout] * 4, abs=0.05e-9)
+
+
+def test_timeout_at_half_the_window_passes(tmp_path):
+    # the bound reads from the last rising edge, so stopping low must not lose half a period
+    failures, _, timeouts = measured(tmp_path, timeout=62e-9)
+    assert failures == []
+    assert min(timeouts) == pytest.approx(62e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("step", [10e-9, -10e-9])
+def test_timeout_range_in_either_order(tmp_path, step):
+    failures, _, timeouts = measured(tmp_path, timeout=100e-9, timeout_step=step)
+    assert failures == []
+    wanted = [100e-9 + step * position for position in range(4)]
+    assert timeouts == pytest.approx(wanted, abs=0.05e-9)
+    assert min(timeouts) == pytest.approx(min(wanted), abs=0.05e-9)
+    assert max(timeouts) == pytest.approx(max(wanted), abs=0.05e-9)
+
+
+def test_pulse_after_timeout_fails(tmp_path):
+    failures, _, _ = measured(tmp_path, pulse_after_timeout=True)
+    missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
+    assert missed == {"stuck_high", "stuck_low", "timeout_again", "timeout_n63"}
+
+
+def test_trigger_stops_high_and_low():
+    planned, stop = sequencer.schedule()
+    rises, falls = sequencer.trigger_edges(planned, stop)
+    period = sequencer.PERIOD
+    high = next(item for item in planned if item.case == "stuck_high")
+    low = next(item for item in planned if item.case == "stuck_low")
+    held = rises[rises < high.enable][-1] + (1 + high.burst.after) * period
+    assert falls[falls > held][0] - held == pytest.approx((sequencer.STOP_CYCLES + 0.5) * period)
+    assert rises[rises > held][0] - held == pytest.approx((sequencer.STOP_CYCLES + 1) * period)
+    final = rises[rises < low.enable][-1] + (1 + low.burst.after) * period
+    assert falls[falls > final][0] - final == pytest.approx(0.5 * period)
+    assert rises[rises > final][0] - final == pytest.approx((sequencer.STOP_CYCLES + 1) * period)
+    # a running trigger elsewhere, with edges that alternate
+    merged = sorted([(edge, 1) for edge in rises] + [(edge, 0) for edge in falls])
+    assert all(first[1] != second[1] for first, second in zip(merged, merged[1:]))
 
 
 def test_drain_counts_high_phases_only():
@@ -89,7 +141,8 @@ def test_drain_counts_high_phases_only():
 def test_stimulus_sets_nb_before_each_enable():
     planned, _ = sequencer.schedule()
     text = sequencer.stimulus(planned)
-    assert text.count("pwl(") == 7
+    assert text.count("pwl(") == 8
+    assert "rtrig trig_s trig_b 50" in text
     assert "rnb5 nb5_s nb5_b 50" in text
     n63 = next(item for item in planned if item.case == "n63")
     assert n63.disable - n63.enable == pytest.approx((1 + 63 + sequencer.TAIL_CYCLES) * sequencer.PERIOD)

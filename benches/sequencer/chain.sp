@@ -7,18 +7,12 @@ ${model}
 .include sequencer.spice
 .include "${root}/benches/board.sp"
 
-.param tcycle=${period} tedge=${edge}
-
 * supplies, ramped with EN low
 vsupl vddl_b 0 pwl(0 0 50n {vdd})
 vsup1 vdd1_b 0 pwl(0 0 50n {vdd1})
 vsup2 vdd2_b 0 pwl(0 0 50n {vdd2})
 
-* trigger from 50 ohm, running throughout
-vtrig trig_s 0 pulse(0 {vdd} ${start} {tedge} {tedge} {0.5*tcycle - tedge} {tcycle})
-rtrig trig_s trig_b 50
-
-* enable and burst length of each case
+* trigger, enable and burst length of each case, from 50 ohm
 .include stimulus.spice
 
 xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls

@@ -10,6 +10,7 @@ PD_DELAY = 1.5e-9
 DRAIN_PEAK = 7.0
 RELEASE_PEAK = 2.8
 ELEMENT_PEAK = 7.0
+TIMEOUT = 97e-9
 
 
 def logic(time, rises, falls, high):
@@ -24,42 +25,57 @@ def logic(time, rises, falls, high):
     return high * np.interp(time, times, values)
 
 
-def ideal(planned, stop, extra_pulse=0, clamp_on_rise=False, runt=False, element_swing=False, delay_step=0.0):
+def ideal(planned, stop, extra_pulse=0, clamp_on_rise=False, runt=False, element_swing=False, delay_step=0.0,
+          timeout=TIMEOUT, timeout_step=0.0, pulse_after_timeout=False):
     """Waveforms of a sequencer that does what the bench expects, with optional slips."""
     time = np.arange(0.0, stop, STEP)
-    count = int((stop - sequencer.START) / sequencer.PERIOD) + 1
-    trig_rises = sequencer.START + sequencer.PERIOD * np.arange(count)
-    trig_falls = trig_rises + 0.5 * sequencer.PERIOD
+    trig_rises, trig_falls = sequencer.trigger_edges(planned, stop)
     centre = sequencer.EDGE / 2
+
+    def fall_after(edge):
+        return trig_falls[trig_falls > edge][0]
 
     enable_rises = [item.enable for item in planned]
     enable_falls = [item.disable for item in planned]
     g1_rises, g1_falls, pd_rises, pd_falls, drain_starts, releases = [], [], [], [], [], []
     element = np.zeros_like(time)
+    timeouts = 0
     for position, item in enumerate(planned):
         pd_delay = PD_DELAY + delay_step * position
         last = int(np.flatnonzero(trig_rises + centre < item.enable)[-1])
-        passed = item.burst.cut or item.burst.count
+        passed = item.burst.passed
         if passed and extra_pulse:
             passed += extra_pulse
-        for index in range(last + 2, last + 2 + passed):
+        tripped = None
+        if item.burst.stop:
+            tripped = trig_rises[last + 1 + item.burst.after] + timeout + timeout_step * timeouts
+            timeouts += 1
+        indices = list(range(last + 2, last + 2 + passed))
+        if tripped is not None and pulse_after_timeout:
+            indices.append(int(np.flatnonzero(trig_rises > tripped)[0]))
+        for index in indices:
             rise = trig_rises[index] + G1_DELAY
-            fall = trig_falls[index] + G1_DELAY
-            if item.burst.cut and trig_rises[index] < item.disable < trig_falls[index]:
+            fall = fall_after(trig_rises[index]) + G1_DELAY
+            if item.burst.cut and trig_rises[index] < item.disable < fall_after(trig_rises[index]):
                 fall = item.disable + G1_DELAY
+            if tripped is not None and rise < tripped < fall:
+                fall = tripped
             if runt and index == last + 2:
                 fall = rise + 0.3 * sequencer.PERIOD
             g1_rises.append(rise)
             g1_falls.append(fall)
             drain_starts.append(rise + 0.5e-9)
         if item.burst.count:
-            pd_falls.append(trig_falls[last + 1] + PD_DELAY)
-            releases.append(trig_falls[last + 1] + PD_DELAY + 2e-9)
-            if item.burst.cut:
+            opening = fall_after(trig_rises[last + 1])
+            pd_falls.append(opening + PD_DELAY)
+            releases.append(opening + PD_DELAY + 2e-9)
+            if tripped is not None:
+                pd_rises.append(tripped)
+            elif item.burst.cut:
                 pd_rises.append(item.disable + pd_delay)
             else:
                 final = last + 1 + passed
-                edge = trig_rises[final + 1] if clamp_on_rise else trig_falls[final]
+                edge = trig_rises[final + 1] if clamp_on_rise else fall_after(trig_rises[final])
                 pd_rises.append(edge + pd_delay)
         if passed or element_swing:
             begin = trig_rises[last + 2]

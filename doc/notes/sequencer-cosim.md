@@ -1,6 +1,6 @@
 # Sequencer and its co-simulation
 
-The sequencer opens the trigger gate for a burst of exactly `nb` trigger pulses. The analog side forms G1 = TRIG AND FIRE, so the sequencer only decides when FIRE and WAKE rise and fall. EN is sampled on the rising edge of TRIG and the gate state is clocked on the falling edge, so FIRE and WAKE move only while TRIG is low and G1 never carries a runt pulse. EN low is an asynchronous reset of every flop.
+The sequencer opens the trigger gate for a burst of exactly `nb` trigger pulses. The analog side forms G1 = TRIG AND FIRE, so the sequencer only decides when FIRE and WAKE rise and fall. EN is sampled on the rising edge of TRIG and the gate state is clocked on the falling edge, so FIRE and WAKE move only while TRIG is low and G1 never carries a runt pulse. EN low is an asynchronous reset of every flop, and so is TIMEOUT high. The watchdog holds TIMEOUT high from a missing trigger until EN falls, so after a timeout no pulse passes until EN falls and rises again, and the burst after that is a full one of `nb` pulses.
 
 ## Ports
 
@@ -9,6 +9,7 @@ The sequencer opens the trigger gate for a burst of exactly `nb` trigger pulses.
 | `trig` | input | trigger clock, 33 MHz |
 | `en` | input | enable, asynchronous, active high, reset when low |
 | `nb[5:0]` | input | burst length in pulses, static during a burst |
+| `timeout` | input | watchdog timeout, asynchronous, clears like EN low while high |
 | `wake` | output | level shifter enable, same timing as `fire` |
 | `fire` | output | trigger gate enable |
 
@@ -25,7 +26,7 @@ The gate opens at the falling edge of `trig` after `en_sampled` is set, unless `
 
 ## Co-simulation
 
-`make sequencer` compiles `rtl/sequencer.sv` with Icarus Verilog into `build/sequencer/sequencer.vvp`, the image that the ngspice `d_cosim` model loads through `ivlng`. Only the design goes into the image, because the Icarus shim connects to the first top-level module it finds. The subcircuit `sequencer_io` in `spice/sequencer.spice` places a `sky130_fd_sc_hd__buf_1` on every input pin and a `sky130_fd_sc_hd__buf_4` on WAKE and FIRE, so kit cells drive and load the analog side. Vector `nb` is connected to `d_cosim` most significant bit first, which is the bit order the Icarus shim expects. The assembly spice/yanpuls.spice does not include a sequencer, so each deck includes this one or the routed netlist of the note "Sequencer through the stock flow", which has the same subcircuit name and ports.
+`make sequencer` compiles `rtl/sequencer.sv` with Icarus Verilog into `build/sequencer/sequencer.vvp`, the image that the ngspice `d_cosim` model loads through `ivlng`. Only the design goes into the image, because the Icarus shim connects to the first top-level module it finds. The subcircuit `sequencer_io` in `spice/sequencer.spice` places a `sky130_fd_sc_hd__buf_1` on every input pin (TIMEOUT included) and a `sky130_fd_sc_hd__buf_4` on WAKE and FIRE, so kit cells drive and load the analog side. The `d_cosim` inputs follow the order of the module's input ports (`trig`, `en`, `nb`, `timeout`), and vector `nb` is connected most significant bit first, which is the bit order the Icarus shim expects. The assembly spice/yanpuls.spice does not include a sequencer, so each deck includes this one or the routed netlist of the note "Sequencer through the stock flow", which has the same subcircuit name and ports.
 
 | Model | Setting | Reason |
 | --- | --- | --- |
@@ -43,23 +44,34 @@ The first cosim run with EN low from time zero and TRIG idle never opened the ga
 
 ## Verification
 
-`make sequencer-check` runs `tests/sequencer_tb.sv` and the reset test. The testbench covers power-up with TRIG idle, bursts of 0, 1, 2, 3, 7, 32, 62 and 63 pulses with EN after a rising and after a falling edge, an abort by EN low in the middle of a pulse and a burst after the abort. It fails on any x or z on WAKE or FIRE, on an output change while TRIG is high and EN is high, and after 2000 trigger periods. It exits non-zero on any failure.
+`make sequencer-check` runs `tests/sequencer_tb.sv` and the reset test. The testbench covers power-up with TRIG idle, bursts of 0, 1, 2, 3, 7, 32, 62 and 63 pulses with EN after a rising and after a falling edge, an abort by EN low in the middle of a pulse and a burst after the abort. It also stops TRIG in the middle of a burst and raises TIMEOUT three periods later, as the watchdog would:
+
+| Case | NB | TRIG stops | Checked |
+| --- | --- | --- | --- |
+| timeout, stuck high | 32 | high, in pulse 5 | WAKE and FIRE high until TIMEOUT, low at once after it |
+| timeout, stuck low | 32 | low, after pulse 9 | the same |
+| timeout near the end | 63 | high, in pulse 62 | the same |
+| timeout at 63 | 63 | low, after pulse 40 | the same |
+| timeout, short burst | 2 | low, after pulse 1 | the same |
+
+After each timeout TRIG runs again for NB + 4 periods with EN and TIMEOUT high, and no pulse may pass. EN then falls, TIMEOUT falls 1 ns later as the watchdog's latch clears, and a full burst of NB follows with the same checks as the bursts above. The testbench fails on any x or z on WAKE or FIRE, on an output change while TRIG is high unless EN is low or TIMEOUT is high, on WAKE or FIRE rising while TIMEOUT is high, and after 2000 trigger periods. It exits non-zero on any failure. A copy of the RTL that ignores TIMEOUT gave 10 failures.
 
 ### Reset test
 
-`tests/sequencer_reset_tb.sv` starts three sequencers with unknown flops, then takes EN low and runs a burst of 3 with WAKE and FIRE watched at every edge. It prints `unknown_outputs = N`, the number of x or z values seen on WAKE or FIRE from 5 ns after EN falls.
+`tests/sequencer_reset_tb.sv` starts four sequencers with unknown flops, then takes EN low and runs a burst of 3 with WAKE and FIRE watched at every edge. It prints `unknown_outputs = N`, the number of x or z values seen on WAKE or FIRE from 5 ns after EN falls.
 
 | Case | EN at time zero | TRIG before EN falls |
 | --- | --- | --- |
 | en high, trig idle | high | idle |
 | en high, trig running | high | two cycles |
 | en unknown | x | two cycles |
+| timeout unknown | high, TIMEOUT x until EN falls | two cycles |
 
-With EN high from time zero the simulation-only block that clears the flops does nothing, so only the reset can clear them. The test stops with an error if WAKE and FIRE are already known just before EN falls in those two cases, because the case would then prove nothing. `make sequencer` builds the test on the RTL, and `make flow` builds it on the routed netlist with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`). Both print `unknown_outputs = 0`. A copy of the RTL without the reset of `wake` printed 10.
+With EN high from time zero the simulation-only block that clears the flops does nothing, so only the reset can clear them. The test stops with an error if WAKE and FIRE are already known just before EN falls in those two cases, because the case would then prove nothing. `make sequencer` builds the test on the RTL, and `make flow` builds it on the routed netlist with the kit's functional cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`). Both print `unknown_outputs = 0`. A copy of the RTL without the reset of `wake` printed 15 with the four cases.
 
 ### Self-checking bench
 
-The bench `sequencer` of signoff/yanpuls.toml runs `python3 -m measure.sequencer`. It runs both reset tests, fits the smooth-switch model of the chain at the corner of the run (`python3 -m model.characterise`), and simulates every case below in one ngspice run of benches/sequencer/chain.sp. The assembly is spice/yanpuls.spice with driver_stage and output_core replaced by driver_stage_model and output_core_model, so the trigger buffer, the power-down block and the pin cells stay transistors and the sequencer runs in d_cosim. TRIG runs at 33 MHz and 50 % duty from 50 ohm throughout, and EN and NB come from 50 ohm with 0.4 ns edges. NB changes one period before EN rises, while EN is low. EN rises 1 ns after a TRIG edge.
+The bench `sequencer` of signoff/yanpuls.toml runs `python3 -m measure.sequencer`. It runs both reset tests, fits the smooth-switch model of the chain at the corner of the run (`python3 -m model.characterise`), and simulates every case below in one ngspice run of benches/sequencer/chain.sp. The assembly is spice/yanpuls.spice with driver_stage and output_core replaced by driver_stage_model and output_core_model, so the trigger buffer, the power-down block, the watchdog and the pin cells stay transistors and the sequencer runs in d_cosim. TRIG runs at 33 MHz and 50 % duty from 50 ohm, except where a case stops it, and TRIG, EN and NB come from 50 ohm with 0.4 ns edges. NB changes one period before EN rises, while EN is low. EN rises 1 ns after a TRIG edge.
 
 | Case | NB | EN | Checked |
 | --- | --- | --- | --- |
@@ -69,19 +81,24 @@ The bench `sequencer` of signoff/yanpuls.toml runs `python3 -m measure.sequencer
 | n32, n63 | 32, 63 | after a rising edge | the common checks, element amplitude at least 5.5 V over the 10 cycles before the re-clamp |
 | en_drop | 32 | falls a quarter period into pulse 6 | pulses 1 to 6 only, G1 low and PD high within 5 ns of EN falling |
 | en_again | 3, then 3 | rises again 3 cycles after the first burst | the common checks on both bursts |
+| stuck_high | 32 | after a rising edge | TRIG stops high in pulse 6 for 5 periods, then runs 1 period with EN high: the common checks with 6 pulses and the timeout re-clamp |
+| stuck_low | 32 | after a rising edge | TRIG stops low after pulse 6 for 5 periods, then runs 1 period with EN high: the same |
+| timeout_again | 3, then 3 | rises again 3 cycles after EN falls | TRIG stops low after pulse 1 for 5 periods, then runs 3 periods with EN high: the same with 1 pulse, then the common checks on a full burst of 3 |
+| timeout_n63 | 63 | after a rising edge | TRIG stops high in pulse 2: the same with 2 pulses |
 
 The common checks of a burst run from its EN edge to the next case's EN edge:
 
 | Check | Rule |
 | --- | --- |
 | G1 pulses | each G1 rising edge follows a TRIG rising edge by less than a quarter period, and the edges passed are exactly the 2nd to the (N+1)th after the TRIG rising edge that precedes EN |
-| G1 width | each G1 pulse is as wide as its TRIG pulse within 1 ns, so no runt passes |
+| G1 width | each G1 pulse is as wide as its TRIG pulse within 1 ns, so no runt passes, except the pulse that EN cuts or the watchdog ends |
 | D2 pulses | a drain pulse is D2 above VDD2 while TRIG is high, and drain pulses fall on exactly the same TRIG cycles as the G1 pulses |
 | Clamp release | PD falls once, after the TRIG falling edge that opens the gate and before the first passed rising edge |
 | Re-clamp | PD rises once, 0 to 5 ns after the TRIG falling edge that ends the N-th pulse |
+| Timeout re-clamp | where TRIG stops, PD rises once, 60 to 152 ns (2 to 5 periods) after the last rising edge of TRIG, and no G1 pulse passes after the stop, also once TRIG runs again with EN high |
 | Clamp held | D2 stays below VDD2/2 from one period after the re-clamp |
 
-The re-clamp bound is a sixth of a period, because M2 turns on at that falling edge and the clamp must close while M2 holds the drain near 0 V. Each failed check counts once in `failures`, and the bench prints the misses on standard error. `reclamp_delay_ns` is the largest re-clamp delay of the run.
+The re-clamp bound is a sixth of a period, because M2 turns on at that falling edge and the clamp must close while M2 holds the drain near 0 V. A trigger that stops low is timed from its last rising edge, where the watchdog's timer starts, and not from the falling edge half a period later. Each failed check counts once in `failures`, and the bench prints the misses on standard error. `reclamp_delay_ns` is the largest re-clamp delay of the bursts that end normally, and `timeout_reclamp_min_ns` and `timeout_reclamp_max_ns` bound the timeout re-clamps.
 
 Results at tt (`signoff sim signoff/yanpuls.toml sequencer --corner tt --samples 0 -j 1`, figures of the model and of the schematics around it):
 
@@ -94,7 +111,20 @@ Results at tt (`signoff sim signoff/yanpuls.toml sequencer --corner tt --samples
 | element swing, n0 (V peak to peak) | 0.008 | 0.009 |
 | CPU time of the chain run (s) | 205 | 248 |
 
-The transistor column is the same deck run with `--chain transistors`, and its waveform was checked again after the change to the drain count described below. G1 follows TRIG by 0.30 ns and PD falls 2.24 ns after the opening TRIG edge in both.
+The transistor column is the same deck run with `--chain transistors`, and its waveform was checked again after the change to the drain count described below. G1 follows TRIG by 0.30 ns and PD falls 2.24 ns after the opening TRIG edge in both. Both columns predate the watchdog and its four cases.
+
+With the watchdog in the assembly and the four timeout cases, the model chain at tt (`signoff sim signoff/yanpuls.toml sequencer`) printed:
+
+| Figure | Model chain |
+| --- | --- |
+| failures | 0 |
+| unknown_outputs | 0 |
+| reclamp_delay_ns | 2.77 |
+| timeout_reclamp_min_ns | 99.91 |
+| timeout_reclamp_max_ns | 99.98 |
+| CPU time of the chain run (s) | 688 |
+
+The timeout re-clamps lie 2.6 ns after the block bench's timeout of 97.3 ns at tt, which is the path through the sequencer and the level shifter. The run is 7.6 us long against 5.6 us before the timeout cases, and the watchdog's 35 transistors add about a third to the cost of each time step: a 1.5 us piece of the chain took 164 s with the watchdog and 108 s with TIMEOUT tied low in its place, with 15 % more time steps. Every CPU time here was taken while other simulations shared the machine. The transistor chain was not run with the watchdog.
 
 The first version counted drain pulses as excursions above VDD2/2 that fell below VDD2/5 in between, and found 2 pulses for N = 1 and 41 for N = 32 on a correct sequencer. The clamp release lifts D2 to about 2 to 2.9 V in the low phase before the first pulse, and in the early cycles D2 rings back above 1.1 V after M2 turns on. Both happen while TRIG is low, so drain pulses are now taken only while TRIG is high.
 

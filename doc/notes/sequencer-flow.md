@@ -26,7 +26,7 @@ flow/constraint.sdc times TRIG as the clock. Both of its edges are used: `en_sam
 | TRIG | period 27.27 ns, high 13.64 ns | twice the shortest phase of a 33 MHz trigger at 45 % duty, so every half-cycle path sees the shortest phase and full cycles are shorter than the real 30.3 ns |
 | Uncertainty | 0.1 ns | |
 | Derate | 0.95 early, 1.05 late, on cells and nets | the 5 % of the specification |
-| EN | at most 13.64 ns to every pin, no hold check | asynchronous reset, released through `en_sampled` |
+| EN, TIMEOUT | at most 13.64 ns to every pin, no hold check | asynchronous reset, released through `en_sampled` |
 | NB | at most 13.64 ns, no hold check | static during a burst |
 | WAKE, FIRE | output delay 2.0 ns before the rising edge, 0 for hold | they move after the falling edge and must settle while TRIG is low |
 | Pins | driven by buf_1, loaded with 20 fF | |
@@ -37,11 +37,11 @@ flow/constraint.sdc times TRIG as the clock. Both of its edges are used: `en_sam
 
 | Figure | Slow | Fast | Worst |
 |---|---|---|---|
-| Setup slack (ns) | 8.79 | 10.70 | 8.79 |
-| Hold slack (ns) | 0.70 | 0.14 | 0.14 |
+| Setup slack (ns) | 8.84 | 10.72 | 8.84 |
+| Hold slack (ns) | 0.69 | 0.14 | 0.14 |
 | Routing violations | | | 0 |
 
-The routed netlist holds 54 cells: 10 flip-flops (9 dfrtn_1, 1 dfrtp_1), a clock tree of three clkbuf_16, nine buf_2 port buffers, one conb_1 and the logic.
+The routed netlist holds 57 cells: 10 flip-flops (9 dfrtn_1, 1 dfrtp_1), a clock tree of three clkbuf_16, ten buf_2 port buffers, one conb_1 and the logic. Before TIMEOUT was added it held 54 cells, and the worst slacks were 8.79 ns (setup) and 0.14 ns (hold).
 
 ## Gate-level netlist
 
@@ -71,6 +71,8 @@ These figures are on the schematics of the analog cells with the drawn output co
 | powerup deck CPU time (s) | 52 | 38 | 35 | 42 | 38 |
 
 The d_cosim rows are those of the README before this change, and the ff_hot pair was run again here with the same result. With the d_cosim sequencer the standby deck took about 15 s and the powerup deck about 8 s of wall time at ff_hot. The routed sequencer adds 744 transistors, so each time step costs about ten times as much, while the standby deck still takes about 7,000 steps.
+
+With TIMEOUT routed the sequencer holds 768 transistors, and the watchdog adds 35 on VDDL. With both in the decks, standby_ua at ff_hot read 0.0117 uA (0.0061 uA of it from VDDL) and powerup_ua 0.0745 uA, from the same commands at ff_hot only. The two decks took 252 s and 132 s of CPU time while the machine was shared with other simulations, against the 110 s and 42 s above. The other corners were not run with the watchdog.
 
 ## Failures met
 
