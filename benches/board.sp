@@ -11,6 +11,9 @@
 .param lres=4.0u cres=6.73p
 .param lmatch=2.85u cmatch=5.5p
 
+* motional resistance of the element, moved by make element-spread
+.param rm=2k
+
 .subckt pin pad board
 lpin pad board 0.5n
 cpin pad 0 0.2p
@@ -57,5 +60,5 @@ rbias elem 0 1meg
 celement elem 0 2p
 lmotion elem motion1 145u
 cmotion motion1 motion2 0.161p
-rmotion motion2 motion3 2k
+rmotion motion2 motion3 {rm}
 vmotion motion3 0 0

@@ -44,6 +44,11 @@ set num_threads=1
 save v(trig) v(en) v(xdut.g1) v(d1) v(d2) v(lx1) v(lx2) v(elem) v(vddl) v(vdd1) v(vdd2)
 + i(vsupl) i(vsup1) i(vsup2) i(vmotion)
 tran 50p 3.43u 0 50p
+
+* the post takes rm from here, so the efficiency uses the resistance simulated
+let rm_simulated = @rmotion[resistance]
+echo "$&rm_simulated" > burst_rm.txt
+
 set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(trig) v(en) v(xdut.g1) v(d1) v(d2) v(lx1) v(lx2) v(elem) v(vddl) v(vdd1) v(vdd2)

@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
 
@@ -45,6 +46,10 @@ SUPPLIES = (
     ("v(vdd1)", "i(vsup1)"),
     ("v(vdd2)", "i(vsup2)"),
 )
+
+# the burst deck writes the motional resistance it simulated beside its data
+RM_FILE = "burst_rm.txt"
+RM_TOLERANCE = 1e-6
 
 STEADY_PERIODS = 10
 PROFILE_PULSES = 12
@@ -355,6 +360,48 @@ def reclamp_figures(wave):
     ]
 
 
+def read_rm(path):
+    path = resolve(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found, the burst deck writes the element's Rm there")
+    fields = path.read_text(errors="replace").split()
+    if len(fields) != 1:
+        raise MeasureError(f"{path}: one value of Rm expected, found {len(fields)}")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise MeasureError(f"{path}: Rm {fields[0]!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{path}: Rm {fields[0]} is not a positive resistance")
+    return value
+
+
+def agree(value, other):
+    return abs(value - other) <= RM_TOLERANCE * max(abs(value), abs(other))
+
+
+def element_rm(data, given):
+    beside = resolve(data).with_name(RM_FILE)
+    if given is None:
+        rm = read_rm(beside)
+    else:
+        rm = given
+        simulated = read_rm(beside) if beside.is_file() else given
+        if not agree(rm, simulated):
+            raise MeasureError(f"--rm {given:g} but the deck simulated Rm {simulated:g} ({beside})")
+
+    # a deck that sets its own .param rm after signoff's would run the wrong element
+    swept = os.environ.get("SIGNOFF_RM")
+    if swept is not None:
+        try:
+            expected = float(swept)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_RM={swept!r} is not a number") from None
+        if not agree(rm, expected):
+            raise MeasureError(f"signoff set rm = {swept} but the deck simulated Rm {rm:g}")
+    return rm
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.burst",
@@ -362,7 +409,11 @@ def parse_arguments(argv):
     )
     parser.add_argument("--file", default="burst.dat")
     parser.add_argument("--frequency", type=float, default=33e6)
-    parser.add_argument("--rm", type=float, default=2000.0)
+    parser.add_argument(
+        "--rm",
+        type=float,
+        help=f"Rm of the element in ohm, by default read from {RM_FILE} beside the data",
+    )
     parser.add_argument("--pulses", type=int, default=32)
     parser.add_argument("--turn-on", type=float, default=1.0)
     parser.add_argument(
@@ -371,24 +422,25 @@ def parse_arguments(argv):
         help="only the LX minima and the Ldc2 current at the re-clamp",
     )
     arguments = parser.parse_args(argv)
-    if arguments.frequency <= 0 or arguments.rm <= 0 or arguments.pulses <= 0:
-        parser.error("--frequency, --rm and --pulses must be positive")
+    if arguments.rm is not None and not (math.isfinite(arguments.rm) and arguments.rm > 0):
+        parser.error("--rm must be positive")
+    if arguments.frequency <= 0 or arguments.pulses <= 0:
+        parser.error("--frequency and --pulses must be positive")
     return arguments
 
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    settings = Settings(
-        frequency=arguments.frequency,
-        rm=arguments.rm,
-        pulses=arguments.pulses,
-        turn_on=arguments.turn_on,
-    )
-
     def compute():
         if arguments.reclamp:
             return reclamp_figures(read_waveform(resolve(arguments.file), RECLAMP_COLUMNS))
         wave = read_waveform(resolve(arguments.file), COLUMNS)
+        settings = Settings(
+            frequency=arguments.frequency,
+            rm=element_rm(arguments.file, arguments.rm),
+            pulses=arguments.pulses,
+            turn_on=arguments.turn_on,
+        )
         return burst_figures(wave, settings)
 
     return run("measure.burst", compute)

@@ -55,11 +55,30 @@ def figure_value(figures, name, where):
     return values.pop()
 
 
-def run_folder(runs, bench, corner):
-    folder = Path(runs) / "spec" / bench / corner
+def run_folder(runs, bench, corner, setting=None):
+    # signoff sim --at rm=1600 runs corner tt in the folder tt_rm_1600.0
+    name = corner if setting is None else f"{corner}_{setting[0]}_{setting[1]!r}"
+    folder = Path(runs) / "spec" / bench / name
     if not folder.is_dir():
-        raise MeasureError(f"{bench} at {corner}: no run folder {folder}")
+        raise MeasureError(f"{bench} at {corner}{setting_text(setting)}: no run folder {folder}")
     return folder
+
+
+def setting_text(setting):
+    return "" if setting is None else f" with {setting[0]} = {setting[1]:g}"
+
+
+def parse_setting(text):
+    name, equals, value = text.partition("=")
+    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name):
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    try:
+        number = float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise argparse.ArgumentTypeError(f"{text!r}: {value!r} is not finite")
+    return name, number
 
 
 def limit_text(row):
@@ -102,11 +121,30 @@ def table(arguments):
     missing_benches = set(arguments.benches) - {row["bench"] for row in rows}
     errors = [f"{bench}: no row reads a figure of this bench" for bench in sorted(missing_benches)]
 
+    lines = []
+    if arguments.tree:
+        lines += [f"Tree: {tree_text(arguments.tree)}.", ""]
+    settings = arguments.at or [None]
+    for setting in settings:
+        if setting is not None:
+            if len(settings) > 1 and setting is not settings[0]:
+                lines.append("")
+            lines += [f"With {setting[0]} = {setting[1]:g}:", ""]
+        lines += corner_table(arguments, rows, setting, errors)
+
+    print("\n".join(lines))
+    for error in errors:
+        print(f"crossings: error: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+def corner_table(arguments, rows, setting, errors):
     cells = {}
     for bench in arguments.benches:
         for corner in arguments.corners:
+            where = f"{bench} at {corner}{setting_text(setting)}"
             try:
-                figures = printed_figures(run_folder(arguments.runs, bench, corner))
+                figures = printed_figures(run_folder(arguments.runs, bench, corner, setting))
             except MeasureError as error:
                 errors.append(str(error))
                 continue
@@ -114,16 +152,13 @@ def table(arguments):
                 if row["bench"] != bench:
                     continue
                 try:
-                    value = figure_value(figures, row["figure_name"], f"{bench} at {corner}")
+                    value = figure_value(figures, row["figure_name"], where)
                 except MeasureError as error:
                     errors.append(str(error))
                     continue
                 cells[row["name"], corner] = value
 
-    lines = []
-    if arguments.tree:
-        lines += [f"Tree: {tree_text(arguments.tree)}.", ""]
-    lines.append("| Row | Figure | Limit | " + " | ".join(arguments.corners) + " |")
+    lines = ["| Row | Figure | Limit | " + " | ".join(arguments.corners) + " |"]
     lines.append("|---|---|---|" + "---|" * len(arguments.corners))
     for row in rows:
         entries = []
@@ -131,18 +166,17 @@ def table(arguments):
             value = cells.get((row["name"], corner))
             if value is None:
                 entries.append("**no figure**")
-            else:
-                entries.append(f"{value:.4g} {judge(row, corner, value)}")
+                continue
+            verdict = judge(row, corner, value)
+            entries.append(f"{value:.4g} {verdict}")
+            if verdict == "**missed**":
+                errors.append(f"{row['name']} missed at {corner}{setting_text(setting)}: {value:.4g}, {limit_text(row)}")
         lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(entries) + " |")
 
     delays = [cells[name, corner] for (name, corner) in cells if name == "delay_latest"]
     if delays:
         lines += ["", f"Delay spread over these corners: {max(delays) - min(delays):.3f} ns."]
-
-    print("\n".join(lines))
-    for error in errors:
-        print(f"crossings: error: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return lines
 
 
 def samples(arguments):
@@ -211,6 +245,10 @@ def main(argv=None):
     table_parser.add_argument("--benches", nargs="+", required=True)
     table_parser.add_argument("--corners", nargs="+", required=True)
     table_parser.add_argument("--tree", help="git commit and status, one line each")
+    table_parser.add_argument(
+        "--at", nargs="+", type=parse_setting, metavar="NAME=VALUE",
+        help="one table for each parameter value that signoff sim --at swept",
+    )
     table_parser.set_defaults(action=table)
 
     samples_parser = commands.add_parser("samples", help="statistics of a mismatch run")

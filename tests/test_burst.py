@@ -22,8 +22,9 @@ ORDERS = {
 }
 
 
-def make_file(directory, bursts, duties=(0.45, 0.55), name="burst.dat"):
+def make_file(directory, bursts, duties=(0.45, 0.55), name="burst.dat", rm="2000"):
     columns = synthetic.burst_waveforms(bursts, duties)
+    (directory / burst.RM_FILE).write_text(f"{rm}\n")
     return synthetic.write_table(directory / name, columns)
 
 
@@ -299,3 +300,88 @@ def test_reclamp_broken_files_fail(tmp_path, monkeypatch, capsys, damage):
     output = capsys.readouterr()
     assert output.out == ""
     assert "measure.burst: error:" in output.err
+
+
+def printed_efficiency(path, *options):
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.burst", "--file", str(path), *options],
+        cwd=ROOT, capture_output=True, text=True, check=False,
+        env={key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_RM")},
+    )
+    if result.returncode != 0:
+        return None, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return float(printed["efficiency_pct"]), result.stderr
+
+
+@pytest.mark.parametrize("rm", [1600.0, 2400.0])
+def test_efficiency_uses_the_deck_rm(tmp_path, rm):
+    path = make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND), rm=f"{rm:g}")
+    nominal = figures_of(path)["efficiency_pct"]
+    efficiency, error = printed_efficiency(path)
+    assert efficiency is not None, error
+    # power in Rm scales with Rm at the same motional current
+    assert efficiency == pytest.approx(nominal * rm / 2000.0, rel=1e-4)
+
+
+def test_rm_option_must_match_the_deck(tmp_path):
+    path = make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND), rm="1600")
+    efficiency, error = printed_efficiency(path, "--rm", "1600")
+    assert efficiency is not None, error
+    efficiency, error = printed_efficiency(path, "--rm", "2000")
+    assert efficiency is None
+    assert "simulated Rm 1600" in error
+
+
+def test_rm_option_without_deck_value(tmp_path):
+    path = make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND))
+    (tmp_path / burst.RM_FILE).unlink()
+    nominal = figures_of(path)["efficiency_pct"]
+    efficiency, error = printed_efficiency(path, "--rm", "1000")
+    assert efficiency == pytest.approx(0.5 * nominal, rel=1e-4), error
+
+
+@pytest.mark.parametrize("text", [None, "", "2k", "abc", "1600 2000", "-1600", "0", "nan", "inf"])
+def test_missing_or_garbled_rm_fails(tmp_path, monkeypatch, capsys, text):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_RM", raising=False)
+    path = make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND))
+    if text is None:
+        (tmp_path / burst.RM_FILE).unlink()
+    else:
+        (tmp_path / burst.RM_FILE).write_text(text + "\n")
+    assert burst.main(["--file", str(path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert burst.RM_FILE in output.err
+
+
+@pytest.mark.parametrize("value", ["0", "-2000", "nan"])
+def test_rm_option_must_be_positive(tmp_path, value):
+    path = make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND))
+    efficiency, error = printed_efficiency(path, f"--rm={value}")
+    assert efficiency is None
+    assert "--rm must be positive" in error
+
+
+@pytest.mark.parametrize("swept, passes", [("1600.0", True), ("1600", True), ("2000.0", False), ("1.6k", False)])
+def test_signoff_parameter_must_match_the_deck(tmp_path, monkeypatch, capsys, swept, passes):
+    make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND), rm="1600")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RM", swept)
+    monkeypatch.chdir(ROOT)
+    assert burst.main([]) == (0 if passes else 1)
+    output = capsys.readouterr()
+    if passes:
+        assert "efficiency_pct = " in output.out
+    else:
+        assert output.out == ""
+        assert "SIGNOFF_RM" in output.err or "signoff set rm" in output.err
+
+
+def test_reclamp_needs_no_rm(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    path = reclamp_file(tmp_path)
+    assert not (tmp_path / burst.RM_FILE).exists()
+    assert burst.main(["--file", str(path), "--reclamp"]) == 0
+
