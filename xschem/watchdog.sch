@@ -326,14 +326,14 @@ C {lab_pin.sym} 620 180 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 620 150 0 1 {name=l68 lab=VSS}
 T {m17: holds c1 at vss while wake is low, minimum width} 540 195 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 900 0 0 0 {name=R1
-L=185
+L=190
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 -30 0 1 {name=l69 lab=FEED}
 C {lab_pin.sym} 900 30 0 1 {name=l70 lab=TIMER}
 C {lab_pin.sym} 880 0 0 0 {name=l71 lab=VSS}
-T {r1: 88 kohm at tt, with c1 an rc of 87 ns; the timeout, 76 to 140 ns over the corners, leaves PD inside 60 to 152 ns from either last edge} 840 45 0 0 0.25 0.25 {}
+T {r1: 90 kohm at tt, with c1 an rc of 89 ns; the timeout, 77 to 143 ns over the corners, leaves PD inside 60 to 152 ns from either last edge} 840 45 0 0 0.25 0.25 {}
 T {pfets are hvt to keep the idle leakage down} 900 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l72 lab=TIMER}
