@@ -25,7 +25,7 @@ clean:
 
 -include mk/*.mk
 
-.PHONY: test burst-tt burst-en-falling trig-stuck
+.PHONY: test burst-tt burst-en-falling
 test: sequencer
 	python3 -m pytest -q tests
 	$(MAKE) sequencer-check
@@ -37,8 +37,3 @@ burst-tt: netlists sequencer layout
 
 burst-en-falling: netlists sequencer layout
 	signoff sim signoff/yanpuls.toml burst_en_falling --corner tt --samples 0
-
-trig-stuck: netlists sequencer layout
-	signoff sim signoff/yanpuls.toml trig_stuck --corner ff_hot --samples 0
-	signoff sim signoff/yanpuls.toml trig_stuck --corner ff_cold --samples 0
-	signoff sim signoff/yanpuls.toml trig_stuck --corner ss_cold --samples 0

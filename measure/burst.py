@@ -34,6 +34,7 @@ RECLAMP_COLUMNS = (
     "v(en)",
     "v(xdut.g1)",
     "v(xdut.pd)",
+    "v(d1)",
     "v(lx1)",
     "v(lx2)",
     "v(vddl)",
@@ -333,6 +334,8 @@ def reclamp_figures(wave):
     lx1 = []
     lx2 = []
     currents = []
+    gates = []
+    disables = logic_edges(wave, "v(en)", rising=False)
     for start, end in split_bursts(wave):
         label = f"burst at {start:.9g} s"
         gate_rises = inside(logic_edges(wave, "v(xdut.g1)"), start, end)
@@ -348,15 +351,22 @@ def reclamp_figures(wave):
         if len(pd_rises) == 0:
             raise MeasureError(f"{label}: PD never rises after the last pulse")
 
+        # output gate from EN falling to the end of the window
+        disable = inside(disables, start, end)
+        if len(disable) == 0:
+            raise MeasureError(f"{label}: EN never falls")
+
         minima = lx_minima(wave, clamp, end)
         lx1.append(minima["lx1_min"])
         lx2.append(minima["lx2_min"])
         currents.append(1e3 * float(wave.value_at("i(lchoke2)", pd_rises[0])))
+        gates.append(wave.maximum("v(d1)", float(disable[0]), end))
 
     return [
         ("lx1_min_v", min(lx1)),
         ("lx2_min_v", min(lx2)),
         ("choke2_at_clamp_ma", max(currents)),
+        ("d1_after_en_peak_v", max(gates)),
     ]
 
 
@@ -419,7 +429,7 @@ def parse_arguments(argv):
     parser.add_argument(
         "--reclamp",
         action="store_true",
-        help="only the LX minima and the Ldc2 current at the re-clamp",
+        help="only the LX minima, the Ldc2 current and the D1 peak at the re-clamp",
     )
     arguments = parser.parse_args(argv)
     if arguments.rm is not None and not (math.isfinite(arguments.rm) and arguments.rm > 0):

@@ -39,6 +39,24 @@ ELECTRICAL = (
     Row("LX2 least after re-clamp (V)", "lx2_reclamp", 2, own=True),
     Row("LX1 least, EN falling at peak choke current (V)", "lx1_en_drop", 3, own=True),
     Row("LX2 least, EN falling at peak choke current (V)", "lx2_en_drop", 2, own=True),
+    Row("Gate peak from EN falling at peak choke current (V)", "gate_en_drop", 2, own=True),
+    Row("Fired pulses in a burst of 32", "burst_pulses", 0, own=True),
+    Row("TRIG stuck high, EN falling first: gate peak (V)", "stuck_high_en_gate", 2, own=True),
+    Row("TRIG stuck high, EN falling first: drain peak (V)", "stuck_high_en_drain", 2, own=True),
+    Row("TRIG stuck high, EN falling first: LX1 least (V)", "stuck_high_en_lx1", 2, own=True),
+    Row("TRIG stuck high, EN falling first: LX2 least (V)", "stuck_high_en_lx2", 2, own=True),
+    Row("TRIG stuck high, watchdog: gate peak (V)", "stuck_high_gate", 2, own=True),
+    Row("TRIG stuck high, watchdog: drain peak (V)", "stuck_high_drain", 2, own=True),
+    Row("TRIG stuck high, watchdog: LX1 least (V)", "stuck_high_lx1", 2, own=True),
+    Row("TRIG stuck high, watchdog: LX2 least (V)", "stuck_high_lx2", 2, own=True),
+    Row("TRIG stuck high, last edge to PD high (ns)", "stuck_high_reclamp", 1, own=True),
+    Row("TRIG stuck high, supply 1 us after the re-clamp (uA)", "stuck_high_supply", 4, own=True),
+    Row("TRIG stuck low, watchdog: gate peak (V)", "stuck_low_gate", 2, own=True),
+    Row("TRIG stuck low, watchdog: drain peak (V)", "stuck_low_drain", 2, own=True),
+    Row("TRIG stuck low, watchdog: LX1 least (V)", "stuck_low_lx1", 2, own=True),
+    Row("TRIG stuck low, watchdog: LX2 least (V)", "stuck_low_lx2", 2, own=True),
+    Row("TRIG stuck low, last edge to PD high (ns)", "stuck_low_reclamp", 1, own=True),
+    Row("TRIG stuck low, supply 1 us after the re-clamp (uA)", "stuck_low_supply", 4, own=True),
     Row("Core bench drain peak (V)", "core_drain_peak", 2),
     Row("Model against transistors, element amplitude (%)", "model_agreement", 2),
     Row("Model against transistors, D1 peak (%)", "model_gate_drive", 2, own=True),
@@ -214,10 +232,22 @@ def timing_table(figures, corners, limits):
     spread_text = "met" if spread <= DELAY_SPREAD_GOAL else "missed"
     wake = f"{samples[0]:.0f}" if samples[0] == samples[-1] else f"{samples[0]:.0f} to {samples[-1]:.0f}"
 
+    reclamps = sorted(
+        value for (spec, where), (value, _) in figures.items() if spec == "stuck_low_reclamp_mismatch"
+    )
+    if not reclamps:
+        raise MeasureError("no value of stuck_low_reclamp_mismatch")
+    if "stuck_low_reclamp_mismatch" not in limits:
+        raise MeasureError("row stuck_low_reclamp_mismatch is in no limits file")
+    reclamp_limit = limits["stuck_low_reclamp_mismatch"]
+    reclamp_where = ", ".join(reclamp_limit.corners or corners)
+
     lines = [
         "| Figure | Value | Limit |",
         "|---|---|---|",
         f"| Wake under mismatch, {len(samples)} samples at {where} (cycles) | {wake} | {mismatch.text()} |",
+        f"| TRIG stuck low, last edge to PD high under mismatch, {len(reclamps)} samples at {reclamp_where} (ns) "
+        f"| {reclamps[0]:.1f} to {reclamps[-1]:.1f} | {reclamp_limit.text()} |",
         f"| Trigger to peak delay, earliest corner (ns) | {delays[earliest]:.2f} at {earliest} | |",
         f"| Trigger to peak delay, latest corner (ns) | {delays[latest]:.2f} at {latest} | |",
         f"| Trigger to peak delay, spread over the corners (ns) | {spread:.2f}, {spread_text} | at most {DELAY_SPREAD_GOAL:g} (stretch) |",

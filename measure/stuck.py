@@ -5,89 +5,122 @@ import numpy as np
 
 from .report import resolve, run
 from .burst import logic_edges
-from .waveform import MeasureError, read_waveform, time_average
+from .waveform import MeasureError, crossings, read_waveform, time_average
 
 COLUMNS = (
     "time",
     "v(trig)",
     "v(en)",
+    "v(xdut.pd)",
     "v(d1)",
     "v(d2)",
+    "v(lx1)",
+    "v(lx2)",
     "v(vddl)",
+    "v(vdd2)",
+    "i(vsupl)",
     "i(vsup1)",
     "i(vsup2)",
 )
 
-SETTLED_PERIODS = 3
+SUPPLY_CURRENTS = ("i(vsupl)", "i(vsup1)", "i(vsup2)")
+
+# EN that falls this soon after TRIG stops ends the burst before the watchdog can
+RECLAMP_LEAST = 60e-9
+
+# supply current of the clamped macro, EN still high
+SUPPLY_DELAY = 1e-6
+SUPPLY_WINDOW = 0.25e-6
 
 
-def stuck_case(wave, enable, disable, period):
+def last_edge(wave, enable, end):
     rises = logic_edges(wave, "v(trig)")
     falls = logic_edges(wave, "v(trig)", rising=False)
-    rises = rises[(rises > enable) & (rises < disable)]
-    falls = falls[(falls > enable) & (falls < disable)]
+    rises = rises[(rises > enable) & (rises < end)]
+    falls = falls[(falls > enable) & (falls < end)]
     if len(rises) == 0:
         raise MeasureError(f"burst at {enable:.9g} s: TRIG never rises while EN is high")
-    # the last edge before EN falls names the case
-    last_rise = rises[-1]
-    last_fall = falls[-1] if len(falls) else -np.inf
-    if last_rise > last_fall:
-        case, stopped = "high", last_rise
-    else:
-        case, stopped = "low", last_fall
-    settled = disable - SETTLED_PERIODS * period
-    if settled <= stopped + period:
-        raise MeasureError(
-            f"burst at {enable:.9g} s: EN falls {1e9 * (disable - stopped):.4g} ns after TRIG "
-            f"stops, less than {SETTLED_PERIODS + 1} periods"
-        )
-    after = disable + SETTLED_PERIODS * period
-    wave.check_span(stopped, after)
+    if len(falls) and falls[-1] > rises[-1]:
+        return "low", float(falls[-1])
+    return "high", float(rises[-1])
 
-    figures = [
-        (f"stuck_{case}_d1_peak_v", wave.maximum("v(d1)", stopped, disable)),
-        (f"stuck_{case}_d2_peak_v", wave.maximum("v(d2)", stopped, disable)),
+
+def clamp_rise(wave, stopped, end):
+    rises = crossings(wave.time, wave["v(xdut.pd)"], 0.5 * wave["v(vdd2)"])
+    rises = rises[(rises > stopped) & (rises < end)]
+    return float(rises[0]) if len(rises) else None
+
+
+def through_clamp(wave, prefix, start, end):
+    return [
+        (f"{prefix}_d1_peak_v", wave.maximum("v(d1)", start, end)),
+        (f"{prefix}_d2_peak_v", wave.maximum("v(d2)", start, end)),
+        (f"{prefix}_lx1_min_v", wave.minimum("v(lx1)", start, end)),
+        (f"{prefix}_lx2_min_v", wave.minimum("v(lx2)", start, end)),
     ]
-    for supply, current in (("vdd1", "i(vsup1)"), ("vdd2", "i(vsup2)")):
-        time, (values,) = wave.window(settled, disable, current)
-        figures.append((f"stuck_{case}_{supply}_ma", -1e3 * time_average(time, values)))
-    figures.append((f"stuck_{case}_d2_clamped_v", wave.maximum("v(d2)", disable + period, after)))
-    return case, figures
 
 
-def stuck_figures(wave, frequency):
-    period = 1.0 / frequency
+def supply_current(wave, start):
+    end = start + SUPPLY_WINDOW
+    time, currents = wave.window(start, end, *SUPPLY_CURRENTS)
+    # each supply's mean taken alone, since what rings between them cancels no leakage
+    return sum(abs(time_average(time, values)) for values in currents)
+
+
+def stuck_case(wave, enable, disable, end):
+    case, stopped = last_edge(wave, enable, disable)
+    clamp = clamp_rise(wave, stopped, end)
+
+    # EN falling before the watchdog's clamp: the clamp order of EN low
+    if disable < end and (clamp is None or disable < clamp):
+        if disable - stopped >= RECLAMP_LEAST:
+            raise MeasureError(
+                f"burst at {enable:.9g} s: EN falls {1e9 * (disable - stopped):.4g} ns after "
+                f"TRIG stops with PD still low, too late to precede the watchdog"
+            )
+        return f"stuck_{case}_en", through_clamp(wave, f"stuck_{case}_en", enable, end)
+
+    if clamp is None:
+        raise MeasureError(f"TRIG stopped at {stopped:.9g} s: PD never rises before {end:.9g} s")
+    prefix = f"stuck_{case}"
+    settled = clamp + SUPPLY_DELAY
+    if settled + SUPPLY_WINDOW > disable:
+        raise MeasureError(
+            f"burst at {enable:.9g} s: the supply window at {settled:.9g} s is not inside "
+            f"the burst with EN high"
+        )
+    figures = through_clamp(wave, prefix, enable, end)
+    figures.append((f"{prefix}_reclamp_ns", 1e9 * (clamp - stopped)))
+    figures.append((f"{prefix}_supply_ua", 1e6 * supply_current(wave, settled)))
+    return prefix, figures
+
+
+def stuck_figures(wave):
     enables = logic_edges(wave, "v(en)")
     disables = logic_edges(wave, "v(en)", rising=False)
     if len(enables) == 0:
         raise MeasureError(f"{wave.source}: EN never rises")
+    bounds = np.append(enables[1:], wave.end)
     figures = []
-    cases = []
-    for enable in enables:
-        later = disables[disables > enable]
-        if len(later) == 0:
-            raise MeasureError(f"{wave.source}: EN rises at {enable:.9g} s and never falls")
-        case, found = stuck_case(wave, enable, later[0], period)
-        if case in cases:
-            raise MeasureError(f"{wave.source}: two bursts stop with TRIG {case}")
-        cases.append(case)
+    seen = []
+    for enable, end in zip(enables, bounds):
+        later = disables[(disables > enable) & (disables < end)]
+        disable = float(later[0]) if len(later) else end
+        name, found = stuck_case(wave, enable, disable, end)
+        if name in seen:
+            raise MeasureError(f"{wave.source}: two bursts of the kind {name}")
+        seen.append(name)
         figures.extend(found)
-    if sorted(cases) != ["high", "low"]:
-        raise MeasureError(f"{wave.source}: cases {cases}, expected one stuck high and one stuck low")
     return figures
 
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.stuck",
-        description="Gate, drain and supply figures while TRIG is stuck high or low with EN high.",
+        description="Gate, drain, LX and supply figures when TRIG stops with EN high, through the re-clamp.",
     )
-    parser.add_argument("--file", default="trig_stuck.dat")
-    parser.add_argument("--frequency", type=float, default=33e6)
-    arguments = parser.parse_args(argv)
-    if arguments.frequency <= 0:
-        parser.error("--frequency must be positive")
-    return arguments
+    parser.add_argument("--file", required=True)
+    return parser.parse_args(argv)
 
 
 def main(argv=None):
@@ -95,7 +128,7 @@ def main(argv=None):
 
     def compute():
         wave = read_waveform(resolve(arguments.file), COLUMNS)
-        return stuck_figures(wave, arguments.frequency)
+        return stuck_figures(wave)
 
     return run("measure.stuck", compute)
 

@@ -14,7 +14,7 @@ cwire_trig_watchdog TRIG VSS 10f
 cwire_timeout TIMEOUT VSS 20f
 
 * class e chain
-xtrig TRIG FIRE G1 VDDL VSS trig_buffer
+xtrig TRIG FIRE PD G1 VDDL VSS trig_buffer
 xdriver G1 D1 VSS driver_stage
 xoutput D1 D2 PD VSS output_core
 

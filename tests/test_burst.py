@@ -243,22 +243,46 @@ def test_lx_dip_before_reclamp_is_left_out():
     assert minima["lx2_min"] == pytest.approx(-0.2)
 
 
+def reclamp_columns(d1_running=4.0, d1_clamp=5.2, **options):
+    """The re-clamp waveforms with D1: pulses up to d1_running while EN is high, then one
+    flyback of d1_clamp 3 ns after EN falls."""
+    columns = synthetic.reclamp_waveforms(**options)
+    time = columns["time"]
+    enable = columns["v(en)"] > 0.5 * synthetic.VDDL
+    drop = time[np.flatnonzero(enable)[-1]]
+    gate = columns["v(xdut.g1)"] / synthetic.VDDL
+    d1 = np.where(enable, d1_running * (1 - gate), 0.0)
+    d1 += d1_clamp * np.exp(-(((time - drop - 3e-9) / 1e-9) ** 2))
+    columns["v(d1)"] = d1
+    return columns
+
+
 def reclamp_file(directory, **options):
-    return synthetic.write_table(directory / "en_drop.dat", synthetic.reclamp_waveforms(**options))
+    return synthetic.write_table(directory / "en_drop.dat", reclamp_columns(**options))
 
 
 def reclamp_of(path):
     return dict(burst.reclamp_figures(read_waveform(path, burst.RECLAMP_COLUMNS)))
 
 
+RECLAMP_FIGURES = {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma", "d1_after_en_peak_v"}
+
+
 @pytest.mark.parametrize("lx1, lx2", [(-0.2, -0.45), (-0.45, -0.2)])
 def test_reclamp_figures(tmp_path, lx1, lx2):
     figures = reclamp_of(reclamp_file(tmp_path, lx1_dip=lx1, lx2_dip=lx2, current=19e-3))
-    assert set(figures) == {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma"}
+    assert set(figures) == RECLAMP_FIGURES
     assert close(figures["lx1_min_v"], lx1)
     assert close(figures["lx2_min_v"], lx2)
     # the current falls 2 mA a ns, so another edge than the PD rise reads far off
     assert figures["choke2_at_clamp_ma"] == pytest.approx(19.0, abs=0.05)
+
+
+@pytest.mark.parametrize("running, clamp", [(4.0, 5.2), (5.2, 4.0)])
+def test_reclamp_d1_from_en_falling(tmp_path, running, clamp):
+    # D1 of the running burst before EN falls is left out, whichever is larger
+    figures = reclamp_of(reclamp_file(tmp_path, d1_running=running, d1_clamp=clamp))
+    assert figures["d1_after_en_peak_v"] == pytest.approx(clamp, rel=0.01)
 
 
 def test_reclamp_without_pd_rise_fails(tmp_path):
@@ -267,7 +291,7 @@ def test_reclamp_without_pd_rise_fails(tmp_path):
 
 
 def test_reclamp_without_pulses_fails(tmp_path):
-    columns = synthetic.reclamp_waveforms()
+    columns = reclamp_columns()
     columns["v(xdut.g1)"] = np.zeros_like(columns["time"])
     path = synthetic.write_table(tmp_path / "en_drop.dat", columns)
     with pytest.raises(MeasureError, match="no fired pulse"):
@@ -282,17 +306,20 @@ def test_reclamp_cli(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma"}
+    assert set(printed) == RECLAMP_FIGURES
     assert float(printed["lx2_min_v"]) == pytest.approx(-0.4, rel=0.01)
+    assert float(printed["d1_after_en_peak_v"]) == pytest.approx(5.2, rel=0.01)
 
 
-@pytest.mark.parametrize("damage", ["column", "garbled"])
+@pytest.mark.parametrize("damage", ["column", "d1", "garbled"])
 def test_reclamp_broken_files_fail(tmp_path, monkeypatch, capsys, damage):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     path = reclamp_file(tmp_path)
     lines = path.read_text().splitlines()
     if damage == "column":
         lines[0] = lines[0].replace("i(lchoke2)", "i(lchoke1)")
+    elif damage == "d1":
+        lines[0] = lines[0].replace("v(d1)", "v(d2)")
     else:
         lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")

@@ -73,6 +73,10 @@ def test_delay_spread_in_both_orders(tree, tt, ss, earliest, latest):
     assert rows["Trigger to peak delay, latest corner (ns)"][0] == latest
     assert rows["Trigger to peak delay, spread over the corners (ns)"][0] == "1.50, missed"
     assert rows["Wake under mismatch, 3 samples at ss_cold (cycles)"] == ["6 to 8", "at most 10 at ss_cold"]
+    assert rows["TRIG stuck low, last edge to PD high under mismatch, 3 samples at ff_cold (ns)"] == [
+        "62.4 to 64.0",
+        "at least 60 and at most 152 at ff_cold",
+    ]
 
 
 def test_delay_spread_met(tree):

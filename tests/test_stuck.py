@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,38 +14,70 @@ from measure.waveform import MeasureError, read_waveform  # noqa: E402
 
 
 def figures_of(path):
-    wave = read_waveform(path, stuck.COLUMNS)
-    return dict(stuck.stuck_figures(wave, cases.FREQUENCY))
+    return dict(stuck.stuck_figures(read_waveform(path, stuck.COLUMNS)))
 
 
-def check(figures, case, expected):
-    assert figures[f"stuck_{case}_d1_peak_v"] == pytest.approx(expected["d1_peak"], rel=0.02)
-    assert figures[f"stuck_{case}_d2_peak_v"] == pytest.approx(expected["d2_peak"], rel=0.02)
-    assert figures[f"stuck_{case}_vdd1_ma"] == pytest.approx(expected["vdd1_ma"], rel=0.02)
-    assert figures[f"stuck_{case}_vdd2_ma"] == pytest.approx(expected["vdd2_ma"], rel=0.02)
-    assert figures[f"stuck_{case}_d2_clamped_v"] == pytest.approx(expected["d2_clamped"], rel=0.02)
+def write(tmp_path, kinds, **options):
+    return synthetic.write_table(tmp_path / "trig_stuck.dat", cases.waveforms(kinds, **options))
 
 
-@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
-def test_known_figures_in_both_orders(tmp_path, order):
-    path = synthetic.write_table(tmp_path / "trig_stuck.dat", cases.waveforms(order))
-    figures = figures_of(path)
-    check(figures, "high", cases.HIGH)
-    check(figures, "low", cases.LOW)
+def check_clamp(figures, prefix, expected):
+    assert figures[f"{prefix}_d1_peak_v"] == pytest.approx(expected["d1_peak"], rel=0.01)
+    assert figures[f"{prefix}_d2_peak_v"] == pytest.approx(expected["d2_peak"], rel=0.01)
+    assert figures[f"{prefix}_lx1_min_v"] == pytest.approx(expected["lx1_min"], rel=0.01)
+    assert figures[f"{prefix}_lx2_min_v"] == pytest.approx(expected["lx2_min"], rel=0.01)
+
+
+def check_watchdog(figures, prefix, expected):
+    check_clamp(figures, prefix, expected)
+    assert figures[f"{prefix}_reclamp_ns"] == pytest.approx(expected["reclamp_ns"], abs=0.2)
+    assert figures[f"{prefix}_supply_ua"] == pytest.approx(expected["supply_ua"], rel=0.01)
+
+
+@pytest.mark.parametrize("kinds", [("en", "high"), ("high", "en")])
+def test_stuck_high_deck_in_both_orders(tmp_path, kinds):
+    figures = figures_of(write(tmp_path, kinds))
+    check_clamp(figures, "stuck_high_en", cases.EN_CASE)
+    check_watchdog(figures, "stuck_high", cases.WATCHDOG_HIGH)
     assert len(figures) == 10
 
 
-def test_two_cases_alike_fail(tmp_path):
-    path = synthetic.write_table(tmp_path / "trig_stuck.dat", cases.waveforms(("low", "low")))
-    with pytest.raises(MeasureError, match="two bursts stop with TRIG low"):
+def test_stuck_low_is_timed_from_the_falling_edge(tmp_path):
+    figures = figures_of(write(tmp_path, ("low",)))
+    check_watchdog(figures, "stuck_low", cases.WATCHDOG_LOW)
+    assert len(figures) == 6
+
+
+def test_two_bursts_of_one_kind_fail(tmp_path):
+    with pytest.raises(MeasureError, match="two bursts of the kind stuck_low"):
+        figures_of(write(tmp_path, ("low", "low")))
+
+
+def test_clamp_that_never_comes_fails(tmp_path):
+    columns = cases.waveforms(("high",))
+    columns["v(xdut.pd)"] = np.where(columns["time"] > 3 * cases.PERIOD, 0.0, columns["v(xdut.pd)"])
+    path = synthetic.write_table(tmp_path / "trig_stuck.dat", columns)
+    with pytest.raises(MeasureError, match="PD never rises"):
         figures_of(path)
 
 
-def test_en_never_falls_fails(tmp_path):
-    columns = cases.waveforms()
-    cut = columns["time"] < 44 * cases.PERIOD + 30 * cases.PERIOD
-    path = synthetic.write_table(tmp_path / "trig_stuck.dat", {k: v[cut] for k, v in columns.items()})
-    with pytest.raises(MeasureError, match="never falls"):
+def test_run_too_short_for_the_supply_window_fails(tmp_path):
+    with pytest.raises(MeasureError, match="supply window"):
+        figures_of(write(tmp_path, ("low",), tail=0.8e-6))
+
+
+def test_en_falling_late_fails(tmp_path):
+    columns = cases.waveforms(("en", "high"))
+    time = columns["time"]
+    # EN, and the clamp with it, three periods later in the first burst, TRIG still high
+    held = (time >= 20 * cases.PERIOD) & (time < 25 * cases.PERIOD)
+    columns["v(trig)"] = np.where(held, cases.VDDL, columns["v(trig)"])
+    late = (time > 21 * cases.PERIOD) & (time < 24.5 * cases.PERIOD)
+    columns["v(en)"] = np.where(late, cases.VDDL, columns["v(en)"])
+    later = (time > 21 * cases.PERIOD) & (time < 24.6 * cases.PERIOD)
+    columns["v(xdut.pd)"] = np.where(later, 0.0, columns["v(xdut.pd)"])
+    path = synthetic.write_table(tmp_path / "trig_stuck.dat", columns)
+    with pytest.raises(MeasureError, match="too late"):
         figures_of(path)
 
 

@@ -353,7 +353,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l69 lab=VDD1}
 C {lab_pin.sym} 920 30 0 1 {name=l70 lab=GATE1}
 C {lab_pin.sym} 880 0 0 0 {name=l71 lab=PDB}
 C {lab_pin.sym} 920 0 0 1 {name=l72 lab=VDD1}
-T {m18: 300 um, only vdd1 of gate drive; gate1 must turn hp1 off within about 15 ns at ss_cold, before lx1 rings down} 840 45 0 0 0.25 0.25 {}
+T {m18: 300 um, only vdd1 of gate drive; it takes gate1 the last part of the way to vdd1} 840 45 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 150 0 0 {name=M19
 W=40
 L=0.5
@@ -444,7 +444,7 @@ T {headers} 1240 -100 0 0 0.4 0.4 {}
 T {decaps} 1240 200 0 0 0.4 0.4 {}
 T {wire load} 1840 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=M20
-W=2
+W=6
 L=0.5
 nf=1
 mult=1
@@ -458,12 +458,12 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 20 570 0 1 {name=l93 lab=VDD2}
-C {lab_pin.sym} 20 630 0 1 {name=l94 lab=HP2_ON}
+C {lab_pin.sym} 20 630 0 1 {name=l94 lab=HEADERS_ON}
 C {lab_pin.sym} -20 600 0 0 {name=l95 lab=PD}
 C {lab_pin.sym} 20 600 0 1 {name=l96 lab=VDD2}
-T {m20, m21: hp2_on falls once pd is high, so hp2 is off before clamp2 rises} -60 645 0 0 0.25 0.25 {}
+T {m20, m21: headers_on falls once pd is high, after hp2 and, through m40, hp1 are off; 6/3 um for the load of both nor gates} -60 645 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 750 0 0 {name=M21
-W=1
+W=3
 L=0.5
 nf=1
 mult=1
@@ -476,7 +476,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 720 0 1 {name=l97 lab=HP2_ON}
+C {lab_pin.sym} 20 720 0 1 {name=l97 lab=HEADERS_ON}
 C {lab_pin.sym} 20 780 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} -20 750 0 0 {name=l99 lab=PD}
 C {lab_pin.sym} 20 750 0 1 {name=l100 lab=VSS}
@@ -500,7 +500,7 @@ C {lab_pin.sym} 280 600 0 0 {name=l103 lab=BUF1}
 C {lab_pin.sym} 320 600 0 1 {name=l104 lab=VDD2}
 T {m22 to m25: buf1 leads pd by two stages at wake, so clamp2 falls before hp2 conducts} 240 645 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=M23
-W=4
+W=8
 L=0.5
 nf=1
 mult=1
@@ -515,7 +515,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 570 0 1 {name=l105 lab=CLAMP2_STACK}
 C {lab_pin.sym} 620 630 0 1 {name=l106 lab=CLAMP2_NOR}
-C {lab_pin.sym} 580 600 0 0 {name=l107 lab=HP2_ON}
+C {lab_pin.sym} 580 600 0 0 {name=l107 lab=HEADERS_ON}
 C {lab_pin.sym} 620 600 0 1 {name=l108 lab=VDD2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 750 0 0 {name=M24
 W=4
@@ -536,7 +536,7 @@ C {lab_pin.sym} 320 780 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 280 750 0 0 {name=l111 lab=BUF1}
 C {lab_pin.sym} 320 750 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=M25
-W=2
+W=4
 L=0.5
 nf=1
 mult=1
@@ -551,10 +551,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 720 0 1 {name=l113 lab=CLAMP2_NOR}
 C {lab_pin.sym} 620 780 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 580 750 0 0 {name=l115 lab=HP2_ON}
+C {lab_pin.sym} 580 750 0 0 {name=l115 lab=HEADERS_ON}
 C {lab_pin.sym} 620 750 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 600 0 0 {name=M26
-W=12
+W=24
 L=0.5
 nf=2
 mult=1
@@ -572,7 +572,7 @@ C {lab_pin.sym} 920 630 0 1 {name=l118 lab=CLAMP2_B}
 C {lab_pin.sym} 880 600 0 0 {name=l119 lab=CLAMP2_NOR}
 C {lab_pin.sym} 920 600 0 1 {name=l120 lab=VDD2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 750 0 0 {name=M27
-W=3
+W=6
 L=0.5
 nf=1
 mult=1
@@ -590,9 +590,9 @@ C {lab_pin.sym} 920 780 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 880 750 0 0 {name=l123 lab=CLAMP2_NOR}
 C {lab_pin.sym} 920 750 0 1 {name=l124 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=M28
-W=30
+W=60
 L=0.5
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -607,11 +607,11 @@ C {lab_pin.sym} 1220 570 0 1 {name=l125 lab=VDD2}
 C {lab_pin.sym} 1220 630 0 1 {name=l126 lab=CLAMP2}
 C {lab_pin.sym} 1180 600 0 0 {name=l127 lab=CLAMP2_B}
 C {lab_pin.sym} 1220 600 0 1 {name=l128 lab=VDD2}
-T {m26 to m29: taper into 0.5 pF of clamp gate, strongest on the wake edge} 1140 645 0 0 0.25 0.25 {}
+T {m26 to m29: taper into 1 pF of clamp gate; at ff a stuck-low trigger's 47 mA takes lx2 through 0 V about 1.3 ns after pd, as clamp2 reaches 1 V} 1140 645 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 750 0 0 {name=M29
-W=30
+W=60
 L=0.5
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -627,9 +627,9 @@ C {lab_pin.sym} 1220 780 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 1180 750 0 0 {name=l131 lab=CLAMP2_B}
 C {lab_pin.sym} 1220 750 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 750 0 0 {name=MCLAMP2
-W=200
+W=400
 L=0.5
-nf=20
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -644,44 +644,7 @@ C {lab_pin.sym} 1620 720 0 1 {name=l133 lab=LX2}
 C {lab_pin.sym} 1620 780 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 1580 750 0 0 {name=l135 lab=CLAMP2}
 C {lab_pin.sym} 1620 750 0 1 {name=l136 lab=VSS}
-T {mclamp2: 200 um, 30 mA at lx2 = -0.5 V with the gate at 2.0 V (ss_cold), 24 mA at ss_hot, against 20 mA of ldc2 at re-clamp} 1540 795 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M30
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 970 0 1 {name=l137 lab=VDD2}
-C {lab_pin.sym} 20 1030 0 1 {name=l138 lab=HP1_ON}
-C {lab_pin.sym} -20 1000 0 0 {name=l139 lab=BUF2}
-C {lab_pin.sym} 20 1000 0 1 {name=l140 lab=VDD2}
-T {m30, m31: hp1_on senses the hp1 gate itself, which rises in 3 to 15 ns over the corners; m31 trips only near vdd1, after hp1 is off} -60 1045 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1150 0 0 {name=M31
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1120 0 1 {name=l141 lab=HP1_ON}
-C {lab_pin.sym} 20 1180 0 1 {name=l142 lab=VSS}
-C {lab_pin.sym} -20 1150 0 0 {name=l143 lab=GATE1}
-C {lab_pin.sym} 20 1150 0 1 {name=l144 lab=VSS}
+T {mclamp2: 400 um, 79 mA at lx2 = -0.5 V with the gate at 2.4 V (ff_cold) and 50 mA at 2.0 V (ss_hot), against 47 mA of ldc2 with trig stuck low at ff_cold; lx2 -0.28 V there} 1540 795 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1000 0 0 {name=M32
 W=4
 L=0.5
@@ -700,9 +663,9 @@ C {lab_pin.sym} 320 970 0 1 {name=l145 lab=VDD2}
 C {lab_pin.sym} 320 1030 0 1 {name=l146 lab=CLAMP1_STACK}
 C {lab_pin.sym} 280 1000 0 0 {name=l147 lab=BUF1}
 C {lab_pin.sym} 320 1000 0 1 {name=l148 lab=VDD2}
-T {m32 to m35: as m22 to m25, with hp1_on} 240 1045 0 0 0.25 0.25 {}
+T {m32 to m35: as m22 to m25} 240 1045 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1000 0 0 {name=M33
-W=4
+W=8
 L=0.5
 nf=1
 mult=1
@@ -717,7 +680,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 970 0 1 {name=l149 lab=CLAMP1_STACK}
 C {lab_pin.sym} 620 1030 0 1 {name=l150 lab=CLAMP1_NOR}
-C {lab_pin.sym} 580 1000 0 0 {name=l151 lab=HP1_ON}
+C {lab_pin.sym} 580 1000 0 0 {name=l151 lab=HEADERS_ON}
 C {lab_pin.sym} 620 1000 0 1 {name=l152 lab=VDD2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1150 0 0 {name=M34
 W=4
@@ -738,7 +701,7 @@ C {lab_pin.sym} 320 1180 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 280 1150 0 0 {name=l155 lab=BUF1}
 C {lab_pin.sym} 320 1150 0 1 {name=l156 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1150 0 0 {name=M35
-W=2
+W=4
 L=0.5
 nf=1
 mult=1
@@ -753,12 +716,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 1120 0 1 {name=l157 lab=CLAMP1_NOR}
 C {lab_pin.sym} 620 1180 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 580 1150 0 0 {name=l159 lab=HP1_ON}
+C {lab_pin.sym} 580 1150 0 0 {name=l159 lab=HEADERS_ON}
 C {lab_pin.sym} 620 1150 0 1 {name=l160 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1000 0 0 {name=M36
-W=6
+W=12
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -774,7 +737,7 @@ C {lab_pin.sym} 920 1030 0 1 {name=l162 lab=CLAMP1_B}
 C {lab_pin.sym} 880 1000 0 0 {name=l163 lab=CLAMP1_NOR}
 C {lab_pin.sym} 920 1000 0 1 {name=l164 lab=VDD2}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1150 0 0 {name=M37
-W=3
+W=6
 L=0.5
 nf=1
 mult=1
@@ -792,9 +755,9 @@ C {lab_pin.sym} 920 1180 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 880 1150 0 0 {name=l167 lab=CLAMP1_NOR}
 C {lab_pin.sym} 920 1150 0 1 {name=l168 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1000 0 0 {name=M38
-W=30
+W=60
 L=0.5
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -809,11 +772,11 @@ C {lab_pin.sym} 1220 970 0 1 {name=l169 lab=VDD2}
 C {lab_pin.sym} 1220 1030 0 1 {name=l170 lab=CLAMP1}
 C {lab_pin.sym} 1180 1000 0 0 {name=l171 lab=CLAMP1_B}
 C {lab_pin.sym} 1220 1000 0 1 {name=l172 lab=VDD2}
-T {m36 to m39: taper into the clamp gate; hp1 turns on late at wake, so a lighter pull-down serves} 1140 1045 0 0 0.25 0.25 {}
+T {m36 to m39: taper into the clamp gate; clamp1 must close within 1.2 ns of hp1 at ff_cold, where 24.5 mA of a stuck-high trigger takes lx1 through 0 V, and within 2 ns at ss; it reaches 1 V 0.5 to 0.9 ns before that} 1140 1045 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1150 0 0 {name=M39
-W=15
+W=30
 L=0.5
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -846,6 +809,26 @@ C {lab_pin.sym} 1620 1120 0 1 {name=l177 lab=LX1}
 C {lab_pin.sym} 1620 1180 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 1580 1150 0 0 {name=l179 lab=CLAMP1}
 C {lab_pin.sym} 1620 1150 0 1 {name=l180 lab=VSS}
-T {mclamp1: 200 um as mclamp2; at re-clamp it also discharges the 27 pF decap from vdd1} 1540 1195 0 0 0.25 0.25 {}
-T {hp2 off sense and lx2 clamp} -60 500 0 0 0.4 0.4 {}
-T {hp1 off sense and lx1 clamp} -60 900 0 0 0.4 0.4 {}
+T {mclamp1: 200 um, 40 mA at lx1 = -0.5 V with 2.4 V of gate (ff_cold), against 24.5 mA of ldc1 with trig stuck high; it carries that current while m1 is held on} 1540 1195 0 0 0.25 0.25 {}
+T {pd sense and lx2 clamp} -60 500 0 0 0.4 0.4 {}
+T {lx1 clamp} -60 900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 0 0 0 {name=M40
+W=100
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 1 {name=l901 lab=VDD1}
+C {lab_pin.sym} 580 0 0 0 {name=l902 lab=PD}
+C {lab_pin.sym} 620 30 0 1 {name=l903 lab=GATE1}
+C {lab_pin.sym} 620 0 0 1 {name=l904 lab=VSS}
+T {m40: follower from vdd1, gate on pd; lifts gate1 to pd minus a threshold within about 0.3 ns, so hp1 is off as pd rises at every corner.} 540 45 0 0 0.25 0.25 {}
+T {m18 alone, with 1.2 V of drive at ss_cold, took 15 ns. off with pd low or vdd2 absent, and no current once gate1 is at vdd1} 540 70 0 0 0.25 0.25 {}

@@ -1,64 +1,92 @@
-"""Synthetic waveforms for the trig_stuck measurement: two bursts, each with TRIG stopping."""
+"""Synthetic waveforms for the stuck-trigger measurement, in the shape of the trig_stuck decks."""
 
 import numpy as np
 
-FREQUENCY = 33e6
-PERIOD = 1 / FREQUENCY
+PERIOD = 1 / 33e6
 VDDL = 1.8
-SAMPLES_PER_PERIOD = 200
+VDD2 = 2.2
+SAMPLES_PER_PERIOD = 100
+SPAN = 28 * PERIOD
+TAIL = 1.4e-6
 
-# unequal figures, so that a case read from the wrong burst gives a wrong answer
-HIGH = dict(d1_peak=0.4, d2_peak=11.3, vdd1_ma=95.0, vdd2_ma=3.0, d2_clamped=0.2)
-LOW = dict(d1_peak=2.7, d2_peak=8.1, vdd1_ma=0.5, vdd2_ma=41.0, d2_clamped=0.05)
+# unequal figures, so that a figure read from the wrong burst or with a wrong sign is wrong
+EN_CASE = dict(d1_peak=4.1, d2_peak=6.6, lx1_min=-0.15, lx2_min=-0.35)
+WATCHDOG_HIGH = dict(d1_peak=5.2, d2_peak=7.1, lx1_min=-0.29, lx2_min=-0.06, reclamp_ns=100.0, supply_ua=0.4)
+WATCHDOG_LOW = dict(d1_peak=4.6, d2_peak=8.4, lx1_min=-0.25, lx2_min=-0.38, reclamp_ns=70.0, supply_ua=0.07)
 
 
-def square(time, start, cycles, duty=0.5):
+def square(time, start, cycles):
     phase = (time - start) / PERIOD
-    running = (phase >= 0) & (phase < cycles)
-    return running & ((phase % 1.0) < duty)
+    return (phase >= 0) & (phase < cycles) & ((phase % 1.0) < 0.5)
 
 
-def burst(time, start, case, figures):
-    """TRIG runs 20 cycles from start, EN rises in cycle 2 and falls 36 periods after start."""
-    trig = square(time, start, 20)
-    en = (time > start + 2.1 * PERIOD) & (time < start + 36 * PERIOD)
-    if case == "high":
-        trig = trig | ((time >= start + 20 * PERIOD) & (time < start + 39 * PERIOD))
-        stopped = start + 20 * PERIOD
-    else:
+def bump(time, at, width=2e-9):
+    return np.exp(-(((time - at) / width) ** 2))
+
+
+def burst(time, start, kind, figures):
+    """TRIG runs 20 cycles from start, EN rises 1 ns after rising edge 2 and PD falls with it."""
+    enable = start + 2 * PERIOD + 1e-9
+    if kind == "low":
         stopped = start + 19.5 * PERIOD
-    disable = start + 36 * PERIOD
+        trig = square(time, start, 20)
+    else:
+        stopped = start + 20 * PERIOD
+        release = start + 24 * PERIOD if kind == "en" else np.inf
+        trig = square(time, start, 20) | ((time >= stopped) & (time < release))
 
-    stuck = (time >= stopped) & (time < disable)
-    # a peak 4 periods after TRIG stops, a lower level elsewhere
-    bump = np.exp(-(((time - stopped - 4 * PERIOD) / (0.3 * PERIOD)) ** 2))
-    d1 = np.where(stuck, 0.5 * figures["d1_peak"] + 0.5 * figures["d1_peak"] * bump, 0.1)
-    d2 = np.where(stuck, 0.5 * figures["d2_peak"] + 0.5 * figures["d2_peak"] * bump, 0.0)
-    after = (time >= disable) & (time < disable + 5 * PERIOD)
-    d2 = np.where(after, figures["d2_clamped"], d2)
+    if kind == "en":
+        disable = start + 21.5 * PERIOD
+        clamp = disable + 2.5e-9
+    else:
+        disable = np.inf
+        clamp = stopped + 1e-9 * figures["reclamp_ns"]
+    en = (time > enable) & (time < disable)
+    pd = (time < enable + 2e-9) | (time >= clamp)
 
-    # supply currents settle at their figure in the last 5 periods before EN falls
-    settled = (time >= disable - 5 * PERIOD) & (time < disable)
-    vdd1 = np.where(settled, figures["vdd1_ma"], 7.0) * 1e-3
-    vdd2 = np.where(settled, figures["vdd2_ma"], 9.0) * 1e-3
-    window = (time >= start) & (time < start + 44 * PERIOD)
-    return window, trig, en, d1, d2, vdd1, vdd2
+    # a lower swing through the burst, and each figure as a peak just after the clamp
+    running = (time > enable) & (time < clamp)
+    d1 = 0.6 * figures["d1_peak"] * running + figures["d1_peak"] * bump(time, clamp + 4e-9)
+    d2 = 0.6 * figures["d2_peak"] * running + figures["d2_peak"] * bump(time, clamp + 3e-9)
+    lx1 = 1.3 * running + figures["lx1_min"] * bump(time, clamp + 5e-9)
+    lx2 = 2.2 * running + figures["lx2_min"] * bump(time, clamp + 3.5e-9)
+
+    # supply currents, split unevenly over the rails once clamped
+    current = np.where(running, 10e-3, 1e-6 * figures.get("supply_ua", 0.0))
+    return dict(trig=trig, en=en, pd=pd, d1=d1, d2=d2, lx1=lx1, lx2=lx2, current=current)
 
 
-def waveforms(order=("high", "low")):
-    span = 44 * PERIOD
-    time = np.linspace(0.0, 2 * span, int(2 * 44 * SAMPLES_PER_PERIOD) + 1)
-    columns = {name: np.zeros_like(time) for name in ("v(trig)", "v(en)", "v(d1)", "v(d2)")}
-    columns["i(vsup1)"] = np.zeros_like(time)
-    columns["i(vsup2)"] = np.zeros_like(time)
-    for number, case in enumerate(order):
-        figures = HIGH if case == "high" else LOW
-        window, trig, en, d1, d2, vdd1, vdd2 = burst(time, number * span, case, figures)
-        columns["v(trig)"] = np.where(window, VDDL * trig, columns["v(trig)"])
-        columns["v(en)"] = np.where(window, VDDL * en, columns["v(en)"])
-        columns["v(d1)"] = np.where(window, d1, columns["v(d1)"])
-        columns["v(d2)"] = np.where(window, d2, columns["v(d2)"])
-        columns["i(vsup1)"] = np.where(window, -vdd1, columns["i(vsup1)"])
-        columns["i(vsup2)"] = np.where(window, -vdd2, columns["i(vsup2)"])
-    columns["v(vddl)"] = np.full_like(time, VDDL)
-    return {"time": time, **columns}
+def waveforms(kinds, tail=TAIL):
+    """Bursts in the order given, each 28 periods long, and a watchdog burst followed by a tail for the supply window."""
+    starts = []
+    stop = 0.0
+    for kind in kinds:
+        starts.append(stop)
+        stop += SPAN if kind == "en" else SPAN + tail
+    time = np.linspace(0.0, stop, int(stop / PERIOD * SAMPLES_PER_PERIOD) + 1)
+    names = ("trig", "en", "pd", "d1", "d2", "lx1", "lx2", "current")
+    merged = {name: np.zeros_like(time) for name in names}
+    merged["pd"] = np.ones_like(time)
+    for start, kind in zip(starts, kinds):
+        figures = {"en": EN_CASE, "high": WATCHDOG_HIGH, "low": WATCHDOG_LOW}[kind]
+        window = time >= start
+        for name, values in burst(time, start, kind, figures).items():
+            merged[name] = np.where(window, values, merged[name])
+
+    current = merged.pop("current")
+    return {
+        "time": time,
+        "v(trig)": VDDL * merged["trig"],
+        "v(en)": VDDL * merged["en"],
+        "v(xdut.pd)": VDD2 * merged["pd"],
+        "v(d1)": merged["d1"],
+        "v(d2)": merged["d2"],
+        "v(lx1)": merged["lx1"],
+        "v(lx2)": merged["lx2"],
+        "v(vddl)": np.full_like(time, VDDL),
+        "v(vdd2)": np.full_like(time, VDD2),
+        # sources deliver current as a negative branch current, and one rail reads a small reverse flow
+        "i(vsupl)": -0.5 * current,
+        "i(vsup1)": -0.3 * current,
+        "i(vsup2)": 0.2 * current,
+    }

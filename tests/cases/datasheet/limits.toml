@@ -126,3 +126,104 @@ name = "flow_hold"
 figure = "flow.hold_slack_ns"
 min = 0
 corners = ["tt"]
+
+[[spec]]
+name = "gate_en_drop"
+figure = "en_drop.d1_after_en_peak_v"
+max = 5.5
+
+[[spec]]
+name = "burst_pulses"
+figure = "burst.fired_pulses"
+min = 32
+max = 32
+
+[[spec]]
+name = "stuck_high_en_gate"
+figure = "trig_stuck_high.stuck_high_en_d1_peak_v"
+max = 5.5
+
+[[spec]]
+name = "stuck_high_en_drain"
+figure = "trig_stuck_high.stuck_high_en_d2_peak_v"
+max = 10.0
+
+[[spec]]
+name = "stuck_high_en_lx1"
+figure = "trig_stuck_high.stuck_high_en_lx1_min_v"
+min = -0.5
+
+[[spec]]
+name = "stuck_high_en_lx2"
+figure = "trig_stuck_high.stuck_high_en_lx2_min_v"
+min = -0.5
+
+[[spec]]
+name = "stuck_high_gate"
+figure = "trig_stuck_high.stuck_high_d1_peak_v"
+max = 5.5
+
+[[spec]]
+name = "stuck_high_drain"
+figure = "trig_stuck_high.stuck_high_d2_peak_v"
+max = 10.0
+
+[[spec]]
+name = "stuck_high_lx1"
+figure = "trig_stuck_high.stuck_high_lx1_min_v"
+min = -0.5
+
+[[spec]]
+name = "stuck_high_lx2"
+figure = "trig_stuck_high.stuck_high_lx2_min_v"
+min = -0.5
+
+[[spec]]
+name = "stuck_low_gate"
+figure = "trig_stuck_low.stuck_low_d1_peak_v"
+max = 5.5
+
+[[spec]]
+name = "stuck_low_drain"
+figure = "trig_stuck_low.stuck_low_d2_peak_v"
+max = 10.0
+
+[[spec]]
+name = "stuck_low_lx1"
+figure = "trig_stuck_low.stuck_low_lx1_min_v"
+min = -0.5
+
+[[spec]]
+name = "stuck_low_lx2"
+figure = "trig_stuck_low.stuck_low_lx2_min_v"
+min = -0.5
+
+[[spec]]
+name = "stuck_high_reclamp"
+figure = "trig_stuck_high.stuck_high_reclamp_ns"
+min = 60
+max = 152
+
+[[spec]]
+name = "stuck_low_reclamp"
+figure = "trig_stuck_low.stuck_low_reclamp_ns"
+min = 60
+max = 152
+
+[[spec]]
+name = "stuck_high_supply"
+figure = "trig_stuck_high.stuck_high_supply_ua"
+max = 1.0
+
+[[spec]]
+name = "stuck_low_supply"
+figure = "trig_stuck_low.stuck_low_supply_ua"
+max = 1.0
+
+[[spec]]
+name = "stuck_low_reclamp_mismatch"
+figure = "trig_stuck_low.stuck_low_reclamp_ns"
+min = 60
+max = 152
+corners = ["ff_cold"]
+samples = 8
