@@ -21,17 +21,17 @@ The sequencer is clocked by TRIG, so a trigger that stops while EN is high would
 | Schmitt trigger | m18 to m25 | senses the timer, which crosses the threshold at only 6 to 7 mV/ns, with hysteresis so that SET switches cleanly |
 | Latch | m26 to m35 | two cross-coupled NOR gates, set by SET and cleared by EN low. EN is low while VDDL ramps, so the latch powers up clear |
 
-The timer is 175 um of res_high_po at the 0.69 um width and one 22 um square of MIM. Every PFET is a high-threshold device to keep the idle leakage down.
+The timer is 190 um of res_high_po at the 0.69 um width and one 22 um square of MIM. Every PFET is a high-threshold device to keep the idle leakage down.
 
 | Figure | tt | ss_cold | ff_cold |
 |---|---|---|---|
-| r1 (kohm) | 82.9 | 91.8 | 70.9 |
+| r1 (kohm), at 175 um | 82.9 | 91.8 | 70.9 |
 | c1 (pF) | 0.99 | 1.11 | 0.87 |
-| RC (ns) | 81.8 | 101.8 | 61.7 |
+| RC (ns), at 175 um | 81.8 | 101.8 | 61.7 |
 | Rising threshold over VDDL | 0.662 | 0.691 | 0.652 |
 | Timer after a full period of TRIG (V) | 0.50 | 0.36 | 0.70 |
 
-The threshold sits near 1 - 1/e of VDDL, where the timeout moves least with it, so the spread of the timeout comes mostly from the RC product. The resistor and the capacitor both move high at the slow corners and low at the fast ones, which gives a ratio of about 1.86 between the longest and the shortest timeout. The RC was therefore set so that the timeout is centred on the geometric middle of 60 to 150 ns.
+The threshold sits near 1 - 1/e of VDDL, where the timeout moves least with it, so the spread of the timeout comes mostly from the RC product. The resistor and the capacitor both move high at the slow corners and low at the fast ones, which gives a ratio of about 1.86 between the longest and the shortest timeout. The RC was first set so that the timeout is centred on the geometric middle of 60 to 150 ns, and then raised by 9 % (r1 from 175 to 190 um) so that a trigger stuck low also meets 60 ns when it is timed from its last falling edge (see below).
 
 ## Results
 
@@ -39,18 +39,17 @@ The block bench benches/watchdog.sp drives TRIG and EN from 50 ohm with 0.4 ns e
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| timeout_high_ns | 97.3 | 132.5 | 129.8 | 72.5 | 71.4 |
-| timeout_low_ns | 97.3 | 132.5 | 129.8 | 72.5 | 71.4 |
-| Timer peak with TRIG running (V) | 0.50 | 0.36 | 0.35 | 0.68 | 0.70 |
-| TIMEOUT, 1 ns before EN falls (V) | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 |
-| TIMEOUT, 5 ns after EN falls (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| Largest TIMEOUT while VDDL ramps (V) | 0.077 | 0.089 | 0.077 | 0.063 | 0.075 |
-| latched_ua, TIMEOUT held with WAKE low and TRIG high | 0.0058 | 0.0192 | 0.0274 | 0.0040 | 0.0032 |
+| timeout_high_ns | 104.8 | 142.5 | 139.6 | 78.2 | 76.9 |
+| timeout_low_ns | 104.8 | 142.5 | 139.6 | 78.2 | 76.9 |
+| Timer peak with TRIG running (V) | 0.47 | 0.34 | 0.33 | 0.64 | 0.66 |
+| latched_ua, TIMEOUT held with WAKE low and TRIG high | 0.0056 | 0.0182 | 0.0260 | 0.0039 | 0.0031 |
 | idle_ua, EN, WAKE and TRIG low | 0.00028 | 0.00023 | 0.00029 | 0.00044 | 0.00025 |
 
-With 8 mismatch samples at ff_cold, the corner of the shortest timeout (`signoff sim signoff/yanpuls.toml watchdog --corner ff_cold --samples 8`), timeout_high_ns read 70.4 to 72.4 ns (standard deviation 0.72 ns) and timeout_low_ns 70.4 to 72.4 ns. In the sequencer's bench at tt (the note "Sequencer and its co-simulation"), PD rose 99.9 to 100.0 ns after the last rising edge of TRIG, 2.6 ns after the block's timeout, which is the path through the sequencer and the level shifter. With that delay the time from the last rising edge to PD high lies between about 74 and 135 ns over the corners, inside 60 to 152 ns. The path was simulated at tt only, and mismatch was not run at ss_cold, where the timeout is longest.
+These are the figures with r1 at 190 um. With the first 175 um the timeouts were 97.3, 132.5, 129.8, 72.5 and 71.4 ns in the same order. At 175 um TIMEOUT also read the full VDDL 1 ns before EN fell, 0 V 5 ns after it, and at most 0.089 V while VDDL ramped, at every corner.
 
-Note that for a trigger stuck low the timer runs from the last rising edge, half a period before the last falling edge. Counted from the last falling edge, the timeout at ff_cold is about 56 ns at 50 % duty.
+With r1 at 175 um and 8 mismatch samples at ff_cold, the corner of the shortest timeout (`signoff sim signoff/yanpuls.toml watchdog --corner ff_cold --samples 8`), timeout_high_ns read 70.4 to 72.4 ns (standard deviation 0.72 ns) and timeout_low_ns 70.4 to 72.4 ns. In the sequencer's bench at tt (the note "Sequencer and its co-simulation"), PD rose 99.9 to 100.0 ns after the last rising edge of TRIG, 2.6 ns after the block's timeout, which is the path through the sequencer and the level shifter. That run used r1 at 175 um. With that delay and r1 at 190 um, the time from the last rising edge to PD high lies between about 80 and 145 ns over the corners, inside 60 to 152 ns. Mismatch of the block was not run at ss_cold, where the timeout is longest.
+
+Note that for a trigger stuck low the timer runs from the last rising edge, half a period before the last falling edge. The stuck-trigger benches of the pulser time the re-clamp from the last TRIG edge of either kind, so a trigger stuck low is timed from its falling edge. With r1 at 175 um that was about 56 ns at ff_cold at 50 % duty, under 60 ns, and r1 went to 190 um. The pulser's figures with the whole chain are in its sign-off run (rows stuck_high_reclamp, stuck_low_reclamp and stuck_low_reclamp_mismatch).
 
 ## Design failures
 
