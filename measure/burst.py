@@ -35,6 +35,7 @@ RECLAMP_COLUMNS = (
     "v(xdut.g1)",
     "v(xdut.pd)",
     "v(d1)",
+    "v(d2)",
     "v(lx1)",
     "v(lx2)",
     "v(vddl)",
@@ -335,6 +336,7 @@ def reclamp_figures(wave):
     lx2 = []
     currents = []
     gates = []
+    drains = []
     disables = logic_edges(wave, "v(en)", rising=False)
     for start, end in split_bursts(wave):
         label = f"burst at {start:.9g} s"
@@ -351,7 +353,7 @@ def reclamp_figures(wave):
         if len(pd_rises) == 0:
             raise MeasureError(f"{label}: PD never rises after the last pulse")
 
-        # output gate from EN falling to the end of the window
+        # output gate and drain from EN falling to the end of the window
         disable = inside(disables, start, end)
         if len(disable) == 0:
             raise MeasureError(f"{label}: EN never falls")
@@ -361,12 +363,14 @@ def reclamp_figures(wave):
         lx2.append(minima["lx2_min"])
         currents.append(1e3 * float(wave.value_at("i(lchoke2)", pd_rises[0])))
         gates.append(wave.maximum("v(d1)", float(disable[0]), end))
+        drains.append(wave.maximum("v(d2)", float(disable[0]), end))
 
     return [
         ("lx1_min_v", min(lx1)),
         ("lx2_min_v", min(lx2)),
         ("choke2_at_clamp_ma", max(currents)),
         ("d1_after_en_peak_v", max(gates)),
+        ("d2_after_en_peak_v", max(drains)),
     ]
 
 
@@ -429,7 +433,7 @@ def parse_arguments(argv):
     parser.add_argument(
         "--reclamp",
         action="store_true",
-        help="only the LX minima, the Ldc2 current and the D1 peak at the re-clamp",
+        help="only the LX minima, the Ldc2 current and the D1 and D2 peaks at the re-clamp",
     )
     arguments = parser.parse_args(argv)
     if arguments.rm is not None and not (math.isfinite(arguments.rm) and arguments.rm > 0):

@@ -214,32 +214,27 @@ def corner_values(figures, spec, corners):
     return {corner: figures[(spec, corner)][0] for corner in corners}
 
 
+def mismatch_samples(figures, limits, name):
+    samples = sorted(value for (spec, _), (value, _) in figures.items() if spec == name)
+    if not samples:
+        raise MeasureError(f"no value of {name}")
+    if name not in limits:
+        raise MeasureError(f"row {name} is in no limits file")
+    return samples, limits[name]
+
+
 def timing_table(figures, corners, limits):
     delays = corner_values(figures, "delay_latest", corners)
     earliest = min(delays, key=delays.get)
     latest = max(delays, key=delays.get)
     spread = delays[latest] - delays[earliest]
 
-    samples = sorted(
-        value for (spec, where), (value, _) in figures.items() if spec == "wake_mismatch"
-    )
-    if not samples:
-        raise MeasureError("no value of wake_mismatch")
-    if "wake_mismatch" not in limits:
-        raise MeasureError("row wake_mismatch is in no limits file")
-    mismatch = limits["wake_mismatch"]
+    samples, mismatch = mismatch_samples(figures, limits, "wake_mismatch")
     where = ", ".join(mismatch.corners or corners)
     spread_text = "met" if spread <= DELAY_SPREAD_GOAL else "missed"
     wake = f"{samples[0]:.0f}" if samples[0] == samples[-1] else f"{samples[0]:.0f} to {samples[-1]:.0f}"
 
-    reclamps = sorted(
-        value for (spec, where), (value, _) in figures.items() if spec == "stuck_low_reclamp_mismatch"
-    )
-    if not reclamps:
-        raise MeasureError("no value of stuck_low_reclamp_mismatch")
-    if "stuck_low_reclamp_mismatch" not in limits:
-        raise MeasureError("row stuck_low_reclamp_mismatch is in no limits file")
-    reclamp_limit = limits["stuck_low_reclamp_mismatch"]
+    reclamps, reclamp_limit = mismatch_samples(figures, limits, "stuck_low_reclamp_mismatch")
     reclamp_where = ", ".join(reclamp_limit.corners or corners)
 
     lines = [

@@ -243,9 +243,9 @@ def test_lx_dip_before_reclamp_is_left_out():
     assert minima["lx2_min"] == pytest.approx(-0.2)
 
 
-def reclamp_columns(d1_running=4.0, d1_clamp=5.2, **options):
-    """The re-clamp waveforms with D1: pulses up to d1_running while EN is high, then one
-    flyback of d1_clamp 3 ns after EN falls."""
+def reclamp_columns(d1_running=4.0, d1_clamp=5.2, d2_running=7.5, d2_clamp=6.1, **options):
+    """The re-clamp waveforms with D1 and D2: pulses up to d1_running and d2_running while
+    EN is high, then one flyback of d1_clamp and d2_clamp 3 ns after EN falls."""
     columns = synthetic.reclamp_waveforms(**options)
     time = columns["time"]
     enable = columns["v(en)"] > 0.5 * synthetic.VDDL
@@ -254,6 +254,9 @@ def reclamp_columns(d1_running=4.0, d1_clamp=5.2, **options):
     d1 = np.where(enable, d1_running * (1 - gate), 0.0)
     d1 += d1_clamp * np.exp(-(((time - drop - 3e-9) / 1e-9) ** 2))
     columns["v(d1)"] = d1
+    d2 = np.where(enable, d2_running * gate, 0.0)
+    d2 += d2_clamp * np.exp(-(((time - drop - 3e-9) / 1e-9) ** 2))
+    columns["v(d2)"] = d2
     return columns
 
 
@@ -265,7 +268,7 @@ def reclamp_of(path):
     return dict(burst.reclamp_figures(read_waveform(path, burst.RECLAMP_COLUMNS)))
 
 
-RECLAMP_FIGURES = {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma", "d1_after_en_peak_v"}
+RECLAMP_FIGURES = {"lx1_min_v", "lx2_min_v", "choke2_at_clamp_ma", "d1_after_en_peak_v", "d2_after_en_peak_v"}
 
 
 @pytest.mark.parametrize("lx1, lx2", [(-0.2, -0.45), (-0.45, -0.2)])
@@ -283,6 +286,12 @@ def test_reclamp_d1_from_en_falling(tmp_path, running, clamp):
     # D1 of the running burst before EN falls is left out, whichever is larger
     figures = reclamp_of(reclamp_file(tmp_path, d1_running=running, d1_clamp=clamp))
     assert figures["d1_after_en_peak_v"] == pytest.approx(clamp, rel=0.01)
+
+
+@pytest.mark.parametrize("running, clamp", [(7.5, 6.1), (6.1, 7.5)])
+def test_reclamp_d2_from_en_falling(tmp_path, running, clamp):
+    figures = reclamp_of(reclamp_file(tmp_path, d2_running=running, d2_clamp=clamp))
+    assert figures["d2_after_en_peak_v"] == pytest.approx(clamp, rel=0.01)
 
 
 def test_reclamp_without_pd_rise_fails(tmp_path):
