@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, and a review of the first cut added findings 10 to 15. All three rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit fa3eb7f, with the drawn output core extracted and the other blocks as schematics, unless another run is named. In that run the standby and powerup benches hold the sequencer as its routed kit cells, and the burst benches hold it in d_cosim.
+The plan was reviewed before design work started, by reading only, for ordinary operation, limits and mode changes, and the budgets. A second reading of the plan against the specification added three cases, a review of the first cut added findings 10 to 15, and a third round on the signed-off macro and the modes beyond the specification added findings 16 to 22. All rounds are kept below with what the design does about each case and the run that covers it. Figures are simulated with xschem leaf cells, kit standard cells around the sequencer and the sequencer in d_cosim, and come from ``signoff run signoff/yanpuls.toml`` on commit fa3eb7f, with the drawn output core extracted and the other blocks as schematics, unless another run is named. In that run the standby and powerup benches hold the sequencer as its routed kit cells, and the burst benches hold it in d_cosim.
 
 First review
 ------------
@@ -43,8 +43,8 @@ First review
    * - 6
      - TRIG stopping while EN is high is never re-clamped. Stuck high: drain past 10 V. Stuck low: about 40 mA from VDD2 at ff_hot until EN falls.
      - high
-     - Input rules in the pin table of the README (duty 45 to 55 %, TRIG runs until one cycle after the N-th pulse, EN low while VDDL ramps). A missing-edge watchdog is later work.
-     - ``make trig-stuck`` at ss_cold, ff_hot and ff_cold, figures in the table below. The drain stays under 10 V in every case, and stuck low draws 46.8 mA from VDD2 at ff_cold.
+     - Input rules in the pin table of the README (duty 45 to 55 %, TRIG runs until one cycle after the N-th pulse, EN low while VDDL ramps). The missing-trigger watchdog of finding 20 now clamps a stopped trigger within 2 to 5 periods.
+     - Before the watchdog, ``make trig-stuck`` at ss_cold, ff_hot and ff_cold (table below): the drain stayed under 10 V, and stuck low drew 46.8 mA from VDD2 at ff_cold. Now the rows of the trig_stuck_high and trig_stuck_low benches at every corner (third review).
    * - 7
      - VDD2 absent leaves HP1 on, so HP1 and the clamps pass 0.3 mA through R1, or 27 mA if G1 idles high.
      - medium
@@ -190,7 +190,7 @@ Found while designing
 TRIG stuck after pulse 16
 -------------------------
 
-``make trig-stuck`` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after. The figures come from ``make trig-stuck`` on commit de5665e, with the drawn output core extracted and the other blocks as schematics.
+Before the watchdog, ``make trig-stuck`` ran a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN fell 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after. The figures come from ``make trig-stuck`` on commit de5665e, with the drawn output core extracted and the other blocks as schematics. The bench read D1 only until EN fell, which hid finding 16. It has since been replaced by the benches trig_stuck_high and trig_stuck_low, in which the watchdog ends the burst.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +231,53 @@ TRIG stuck after pulse 16
      - 0.21
      - 0.23
      - 0.23
+
+Third review
+------------
+
+Two findings came from runs outside CI on the signed-off tree of commit 1654098 (the stuck-trigger bench with D1 read through the EN fall, and the burst with the element's Rm 20 % low), and a reading of the plan's new parts (clamp order, delay trim, missing-trigger watchdog, element spread, model speed) added five. Figures of this round come from ``signoff run signoff/yanpuls.toml`` in .ci/run on a clean clone of commit d050d8c, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 16
+     - TRIG stuck high for 16 periods charges Ldc1 to 24.5 mA at ff_cold. EN low took G1 down at once while PD rose 2.2 to 2.8 ns later, so M1 opened before the D1 clamp M4 closed and D1 reached 8.03 V at ff_cold and 5.10 V at ss_cold, about 2.5 ns after EN. The bench read D1 only until EN fell.
+     - high
+     - M4 (30 um) saturates at 4 to 7 mA, so closing it first is not enough. The trigger buffer holds a G1 pulse that is high when FIRE falls until it reads PD high from PD itself, and holds a pulse that has lasted longer than an ordinary trigger pulse until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp. No pulse starts once FIRE is low (doc/notes/clamp-order.md).
+     - Rows stuck_high_en_gate (EN falling 1.5 periods after TRIG stops high), stuck_high_gate and stuck_low_gate, D1 over the whole burst through both clamps: at most 4.64 (ff_hot) V. Row gate_en_drop: at most 2.35 (tt) V.
+   * - 17
+     - With Rm 1.6 kohm the wake read 21 to 22 cycles at every corner (envelope 1.66 times steady, swing-back to 0.86 near cycle 19) and the element 5.28 V at ss_hot.
+     - medium
+     - Three recorded attempts at the network (doc/notes/element-spread.md). Each met the wake and the element peak at Rm 1.6 kohm or came within a small margin, but each also missed a row that the signed-off network meets: the efficiency at tt (58.0 % and 63.2 % against the stretch row's 65 %) or the wake at the slow corners. The signed-off network stays, and the cases at Rm 1.6 kohm are listed as unmet in signoff/pending with their best figures.
+     - ``make element-spread`` (doc/element-spread.md).
+   * - 18
+     - A watchdog trip repeats finding 16 at 16.7 to 20 mA, which would take D1 to 5.6 to 6.6 V.
+     - high
+     - The clamp order of finding 16 serves every re-clamp, since the watchdog clears FIRE as EN low does.
+     - Row stuck_high_gate at every corner: at most 4.64 (ff_hot) V.
+   * - 19
+     - The LX clamps were too late and too weak for the trip currents. Stuck high, LX1 crosses 0 V 1.2 to 2.3 ns after HP1 stops conducting while CLAMP1 closed 3.5 to 15 ns after PD. Stuck low, 46.8 mA in Ldc2 takes LX2 through 0 V in 1.25 ns, and the 200 um clamp left it at -0.54 V.
+     - medium
+     - A follower from VDD1 on PD lifts the HP1 gate as PD rises, both clamp gates rise from an inverter on PD, MCLAMP2 is 400 um, and both clamp drivers are stronger. CLAMP1 closes 0.5 to 0.9 ns before LX1 reaches 0 V (doc/notes/lx-clamps.md).
+     - Rows stuck_high_lx1, stuck_high_lx2, stuck_low_lx1, stuck_low_lx2 and the EN-first pair at every corner: LX1 at least -0.25 (ss_hot) V, LX2 at least -0.25 (ff_hot) V.
+   * - 20
+     - TIMEOUT clears WAKE and WAKE disables the timer, so an unlatched TIMEOUT would end within a nanosecond, and a trigger that resumes would fire the remaining N minus count pulses.
+     - medium
+     - The timer is sensed by a Schmitt trigger, TIMEOUT is latched in the watchdog until EN falls, and the sequencer takes it as a level into its clear (doc/notes/watchdog.md).
+     - Sequencer bench: TRIG stopping high and low, TRIG resuming after a timeout with no pulse until EN falls and rises, a full burst after EN falls and rises, a timeout at N = 63; the Icarus bench has the same cases. Rows stuck_high_reclamp and stuck_low_reclamp: 63.9 (ff_cold) to 146.0 (ss_cold) ns, and stuck_low_reclamp_mismatch: 62.2 to 67.1 ns in 8 samples at ff_cold.
+   * - 21
+     - The trim's range and step contradict each other, because an inverter's load slope is about 2.1 times steeper at ss than at ff. 2.0 ns at ff in 15 steps is 0.28 ns a step at ss, and code 0 adds about 0.5 ns at ss, so the untrimmed spread grows to about 1.45 ns.
+     - medium
+     - The delay trim is not built. Its cell's bench must show a step of 0.1 to 0.25 ns at every code and corner and a range of at least 1.5 ns at ff_cold, and the stretch row on the untrimmed spread must be stated to include the cell at code 0.
+     - The trim cell's bench at every corner and the trim search, when the trim is built.
+   * - 22
+     - A delay fitted into the model with absdelay vanishes, because OpenVAF turns it into a pass-through. The amplitude row would still pass while PD loses its 2.2 to 2.8 ns and every trim code reads alike.
+     - medium-low
+     - The model without transistors is not built. Every delay in it must be made of elements that the simulator integrates (an RC stage with a smooth threshold), and a project row must compare the model's G1 and PD delays with the transistors'.
+     - The model bench at every corner, when the faster model is built.

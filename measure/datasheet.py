@@ -40,6 +40,7 @@ ELECTRICAL = (
     Row("LX1 least, EN falling at peak choke current (V)", "lx1_en_drop", 3, own=True),
     Row("LX2 least, EN falling at peak choke current (V)", "lx2_en_drop", 2, own=True),
     Row("Gate peak from EN falling at peak choke current (V)", "gate_en_drop", 2, own=True),
+    Row("Drain peak from EN falling at peak choke current (V)", "drain_en_drop", 2, own=True),
     Row("Fired pulses in a burst of 32", "burst_pulses", 0, own=True),
     Row("TRIG stuck high, EN falling first: gate peak (V)", "stuck_high_en_gate", 2, own=True),
     Row("TRIG stuck high, EN falling first: drain peak (V)", "stuck_high_en_drain", 2, own=True),

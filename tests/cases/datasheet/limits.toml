@@ -227,3 +227,8 @@ min = 60
 max = 152
 corners = ["ff_cold"]
 samples = 8
+
+[[spec]]
+name = "drain_en_drop"
+figure = "en_drop.d2_after_en_peak_v"
+max = 10.0

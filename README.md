@@ -1,52 +1,74 @@
 # Yanpuls
 
-Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT array, one per element. A two-stage Class E chain drives a 33 MHz burst into the element from supplies of at most 2.4 V. The macro powers down between bursts, with both choke feeds cut and the output gate and drain clamped, and wakes within ten trigger cycles of the enable edge.
+Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT array, one per element. A two-stage Class E chain drives a 33 MHz burst into the element from supplies of at most 2.4 V. The macro powers down between bursts, with both choke feeds cut and the output gate and drain clamped, and wakes within ten trigger cycles of the enable edge. A watchdog clamps it when the trigger stops while EN is high.
 
 ```
  TRIG ──┬──────────────► trig_buffer ──G1──► driver_stage ──D1──► output_core ──D2──┬─ Ldc2 ─ LX2
-        │        FIRE ──►(AND, taper)       M1, Cp1, R1    │      M2, Cp2, clamps   │
+        │   FIRE, PD ──►(gate, hold, taper)  M1, Cp1, R1    │      M2, Cp2, clamps   │
  EN ────┤                                   Ldc1 ─ LX1 ────┘          ▲             └─ L0 C0 ─ L-match ─ element
  NB[5:0]┴─► sequencer ──WAKE──► power_down ──PD (VDD2 level)──────────┘
-                                 level shifter, headers HP1 (VDD1→LX1), HP2 (VDD2→LX2)
+              ▲    └──WAKE──► watchdog ◄── TRIG, EN      level shifter, headers HP1 (VDD1→LX1), HP2 (VDD2→LX2)
+              └─────TIMEOUT───┘
 ```
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit fa3eb7f (2026-12-23), whose circuits, benches, model and measurements are those described here. The rows other than the model's printed the same values on commit 6505a4b and in .ci/run on clean clones of 7be9ec8 and de466a8, before the core and model benches were fed through the power-down block. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit d050d8c (2026-12-23), whose circuits, benches, model and measurements are those described here. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 <!-- generated: electrical, by make datasheet-tables (measure/datasheet.py) from build/signoff/yanpuls/spec/values.csv build/signoff/output_core/spec/values.csv; edit the generator, not this region -->
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Element peak (V) | at least 5.5 | 7.06 | 6.18 | 6.15 | 7.95 | 8.01 |
-| Drain peak (V) | at most 10.0 | 7.27 | 6.57 | 6.25 | 8.48 | 8.56 |
-| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.92 |
-| Efficiency (%) | at least 50 | 67.9 | 68.1 | 67.5 | 67.2 | 67.8 |
+| Element peak (V) | at least 5.5 | 7.06 | 6.19 | 6.15 | 7.96 | 8.02 |
+| Drain peak (V) | at most 10.0 | 7.27 | 6.56 | 6.25 | 8.48 | 8.56 |
+| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.91 |
+| Efficiency (%) | at least 50 | 68.0 | 68.1 | 67.5 | 67.2 | 67.8 |
 | Wake (cycles) | at most 10 | 5 | 6 | 6 | 5 | 5 |
-| Standby (uA) | at most 1.0 | 0.0014 | 0.0009 | 0.0018 | 0.0111 | 0.0018 |
-| Power-up, worst window (uA) | at most 1.0 | 0.058 | 0.049 | 0.066 | 0.074 | 0.056 |
+| Standby (uA) | at most 1.0 | 0.0015 | 0.0010 | 0.0022 | 0.0127 | 0.0021 |
+| Power-up, worst window (uA) | at most 1.0 | 0.068 | 0.059 | 0.078 | 0.089 | 0.064 |
 | Burst power (mW) | at most 35 at tt | 21.9 | | | | |
-| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.08 | 15.76 | 15.76 | 14.57 | 14.57 |
-| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.06 | -0.05 | -0.05 | -0.05 |
-| LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.09 | -0.12 | -0.11 | -0.09 |
-| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.009 | -0.031 | -0.019 | -0.004 | -0.005 |
-| LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.33 | -0.28 |
-| Core bench drain peak (V) | at most 10.0 | 7.29 | 6.84 | 6.34 | 8.47 | 8.56 |
+| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.12 | 15.80 | 15.80 | 14.61 | 14.59 |
+| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.04 | -0.03 | -0.04 | -0.05 | -0.05 |
+| LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.07 | -0.06 | -0.05 |
+| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.004 | -0.001 | -0.001 | -0.007 | -0.007 |
+| LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.15 | -0.14 | -0.16 | -0.17 | -0.14 |
+| Gate peak from EN falling at peak choke current (V) | at most 5.5 (own row) | 2.35 | 2.31 | 2.33 | 2.31 | 2.30 |
+| Drain peak from EN falling at peak choke current (V) | at most 10.0 (own row) | 1.22 | 1.35 | 1.55 | 1.25 | 0.97 |
+| Fired pulses in a burst of 32 | at least 32 and at most 32 (own row) | 32 | 32 | 32 | 32 | 32 |
+| TRIG stuck high, EN falling first: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
+| TRIG stuck high, EN falling first: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.44 | 8.49 |
+| TRIG stuck high, EN falling first: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.16 | -0.20 | -0.24 |
+| TRIG stuck high, EN falling first: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.06 | -0.06 | -0.07 |
+| TRIG stuck high, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.64 | 4.62 |
+| TRIG stuck high, watchdog: drain peak (V) | at most 10.0 (own row) | 7.24 | 6.78 | 6.32 | 8.42 | 8.50 |
+| TRIG stuck high, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.23 | -0.15 | -0.25 | -0.21 | -0.24 |
+| TRIG stuck high, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.04 | -0.04 | -0.06 | -0.07 |
+| TRIG stuck high, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 107.5 | 146.0 | 143.3 | 80.6 | 79.1 |
+| TRIG stuck high, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0005 | 0.0004 | 0.0015 | 0.0089 | 0.0005 |
+| TRIG stuck low, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
+| TRIG stuck low, watchdog: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.36 | 8.43 |
+| TRIG stuck low, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| TRIG stuck low, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.23 | -0.09 | -0.12 | -0.25 | -0.20 |
+| TRIG stuck low, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 92.4 | 130.9 | 128.2 | 65.4 | 63.9 |
+| TRIG stuck low, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0004 | 0.0002 | 0.0012 | 0.0079 | 0.0007 |
+| Core bench drain peak (V) | at most 10.0 | 7.29 | 6.83 | 6.33 | 8.48 | 8.56 |
 | Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.13 | 0.18 | 0.18 |
-| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.28 | 0.20 | 0.19 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.29 | 0.20 | 0.19 |
 | Sequencer bench failures | at most 0 at tt | 0 | | | | |
 | Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
 | Sequencer routing violations | at most 0 at tt | 0 | | | | |
-| Sequencer setup slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 8.79 | | | | |
+| Sequencer setup slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 8.84 | | | | |
 | Sequencer hold slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 0.14 | | | | |
 
 <!-- end generated: electrical -->
 
 The core bench row comes from signoff/output_core.toml, which drives the drawn core through the trigger buffer and driver stage and feeds it through the power-down block (all three schematics) into the board network, for 16 pulses at 45 % duty from the clamped state. WAKE and FIRE come from 50 ohm in place of the sequencer. Its verdict is SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, the extraction, the row at every corner, and the planted layout fault caught by LVS. Rows marked "own row" belong to the project's configuration, not to the specification.
 
-Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.20 ns misses its stretch goal, which gates nothing. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails standby, R1 placed from the 0.35 um resistor fails gate_peak, and a burst that closes one trigger period late fails sequencer_bench.
+Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.21 ns misses its stretch goal, which gates nothing. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails standby, R1 placed from the 0.35 um resistor fails gate_peak, and a burst that closes one trigger period late fails sequencer_bench.
 
-The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.5 times its steady value (11.1 V at tt and 12.5 V at ff_cold, read from the burst waveforms of the same run), because the motional branch of the element builds its current over about 145 ns. The envelope then swings back to about 0.93 of steady around cycle 19 and settles. With the series resonator at 2.8 uH that swing-back fell to 0.897 of steady at the crossing ff_cold_rc_high, where wake read 19 cycles. The resonator is now 4.0 uH with 6.73 pF at the same excess reactance, which damps the swing-back at a cost of about 4 % of element amplitude and 2 points of efficiency (doc/notes/wake-undershoot.md).
+A trigger that stops while EN is high is ended by the watchdog, an RC timer on VDDL that each rising edge of TRIG empties. After 2 to 5 periods without an edge it latches TIMEOUT, which clears the sequencer like EN low until EN falls (doc/notes/watchdog.md). Every re-clamp turns the D1 clamp on before M1 can open on more than its running current: the trigger buffer holds a pulse that is high when FIRE falls until it reads PD high, and a pulse longer than an ordinary trigger pulse until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp instead of flying D1 (doc/notes/clamp-order.md). The LX clamps are sized and timed for the stuck currents, up to 24.5 mA in Ldc1 and 46.8 mA in Ldc2 (doc/notes/lx-clamps.md). The benches trig_stuck_high and trig_stuck_low stop TRIG high or low after pulse 16 and read D1, D2, LX1 and LX2 over the whole burst through both clamps, the time from the last TRIG edge to PD high, and the supply current 1 us after the re-clamp with EN still high. The rows named "TRIG stuck" above are theirs, and the datasheet describes them.
+
+The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.5 times its steady value (11.1 V at tt and 12.5 V at ff_cold, read from the burst waveforms of the sign-off run on commit fa3eb7f, and tabulated for the present run in the datasheet's start-up section), because the motional branch of the element builds its current over about 145 ns. The envelope then swings back to about 0.93 of steady around cycle 19 and settles. With the series resonator at 2.8 uH that swing-back fell to 0.897 of steady at the crossing ff_cold_rc_high, where wake read 19 cycles. The resonator is now 4.0 uH with 6.73 pF at the same excess reactance, which damps the swing-back at a cost of about 4 % of element amplitude and 2 points of efficiency (doc/notes/wake-undershoot.md).
 
 ### Output stage tuning
 
@@ -65,16 +87,16 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 | Corner crossings (six), extracted core | `make crossings` | every row met at every crossing, wake 5 cycles, least swing-back of the element envelope 0.923 of steady; tables in doc/crossings.md |
 | 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 6 cycles in every sample; delay 15.761 ns mean, 0.005 ns standard deviation; doc/mismatch.md |
 | Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
-| TRIG stuck high, then low, after pulse 16, ss_cold, ff_hot and ff_cold, extracted core | `make trig-stuck` | drain at most 8.49 V; stuck high draws 24.5 mA from VDD1 and stuck low 46.8 mA from VDD2 at ff_cold |
+| Burst with the element's Rm at 1.6, 2.0 and 2.4 kohm, five corners, extracted core | `make element-spread` | every bound row met at 2.0 and 2.4 kohm; at 1.6 kohm wake 21 to 22 cycles at every corner and element peak 5.28 V at ss_hot, both open in signoff/pending after three recorded attempts; doc/element-spread.md |
 | Efficiency against load, model at tt | `make model-load` | at least 56.0 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
 | Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.4 dBc (transistors -49.3 dBc), second -30.0 dBc; doc/model.md |
 | Split of Cp2 between junction and MIM, model at tt with two transistor runs | `make model-cp2-split` | a 60 % junction share at the same Cp2 raises the steady drain peak by 0.20 V; transistor runs within 0.011 V of the model; doc/model.md |
 
-The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch and stuck-trigger runs used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f, and their benches simulate the same netlists. The figures of the stuck-trigger runs are tabulated in doc/design_review.rst and the datasheet.
+The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch run used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f. These four records predate the watchdog, the clamp order and the new LX clamp drive, and they were not rerun on them. The element spread ran on the working tree of commit 7335424 with the trigger buffer and power-down block of commit f51814b, as doc/element-spread.md states.
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS on commit fa3eb7f, and signoff/pending lists what is still open. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS in .ci/run on a clean clone of commit d050d8c, and signoff/pending lists what is still open: the two misses of the element spread, which no configuration runs. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 
@@ -94,6 +116,10 @@ The model's records at tt (efficiency against load, the spectrum of a 32-pulse b
 
     make model-load model-spectrum model-cp2-split
 
+The burst at the five corners with the element's Rm at 1.6, 2.0 and 2.4 kohm, three simulations at once, with its table in build/element_spread/table.md; it fails while a row is missed:
+
+    make element-spread
+
 The tables of the datasheet and of this README, from the last `signoff run` of both configurations, and the wake-up envelope of doc/wake_tt.png:
 
     make datasheet-tables
@@ -111,7 +137,7 @@ doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf cells: trig_buffer, driver_stage, output_core, power_down |
+| xschem/ | leaf cells: trig_buffer, driver_stage, output_core, power_down, watchdog |
 | layout/ | the Magic script that draws output_core, and the renderer of its picture |
 | spice/ | the assembly yanpuls, the sequencer's d_cosim wrapper and the wrapper of its routed netlist |
 | rtl/ | the burst sequencer in SystemVerilog |
@@ -139,4 +165,4 @@ doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed
 | D1 | inout | up to 5.5 V | driver drain and output-switch gate |
 | D2 | inout | up to 10 V | output-switch drain |
 
-TRIG must run from the EN edge until one cycle after the N-th pulse, and EN must be low while VDDL ramps. Power-down is EN low with TRIG held low.
+TRIG must run from the EN edge until one cycle after the N-th pulse, and EN must be low while VDDL ramps. Power-down is EN low with TRIG held low. A trigger that stops high or low while EN is high is clamped by the watchdog 60 to 152 ns after its last edge, and nothing fires until EN falls and rises again.

@@ -1,13 +1,14 @@
 # Yanpuls transmit pulser datasheet
 
-Yanpuls is an analog hard macro on SKY130 that drives one CMUT element of a two-dimensional array with a 33 MHz burst of at least 5.5 V peak, from supplies of at most 2.4 V. A 1.8 V trigger buffer switches a Class E driver stage, whose resonant drain swing (D1) is the gate drive of the Class E output switch M2. The output stage feeds an off-chip series resonator and an L-match, which step the drain fundamental up to the element. Between bursts pFET headers cut both choke feeds, and nFET clamps hold D1, D2, LX1 and LX2 at VSS. A burst sequencer, clocked by TRIG, wakes the macro, passes exactly N trigger pulses and clamps it again. Burst length N is set on the static pins NB[5:0].
+Yanpuls is an analog hard macro on SKY130 that drives one CMUT element of a two-dimensional array with a 33 MHz burst of at least 5.5 V peak, from supplies of at most 2.4 V. A 1.8 V trigger buffer switches a Class E driver stage, whose resonant drain swing (D1) is the gate drive of the Class E output switch M2. The output stage feeds an off-chip series resonator and an L-match, which step the drain fundamental up to the element. Between bursts pFET headers cut both choke feeds, and nFET clamps hold D1, D2, LX1 and LX2 at VSS. A burst sequencer, clocked by TRIG, wakes the macro, passes exactly N trigger pulses and clamps it again. Burst length N is set on the static pins NB[5:0]. A watchdog clamps the macro when TRIG stops while EN is high.
 
 ```
  TRIG ──┬──────────────► trig_buffer ──G1──► driver_stage ──D1──► output_core ──D2──┬─ Ldc2 ─ LX2
-        │        FIRE ──►(AND, taper)       M1, Cp1, R1    │      M2, Cp2, clamps   │
+        │   FIRE, PD ──►(gate, hold, taper)  M1, Cp1, R1    │      M2, Cp2, clamps   │
  EN ────┤                                   Ldc1 ─ LX1 ────┘          ▲             └─ L0 C0 ─ L-match ─ element
  NB[5:0]┴─► sequencer ──WAKE──► power_down ──PD (VDD2 level)──────────┘
-                                 level shifter, headers HP1 (VDD1→LX1), HP2 (VDD2→LX2)
+              ▲    └──WAKE──► watchdog ◄── TRIG, EN      level shifter, headers HP1 (VDD1→LX1), HP2 (VDD2→LX2)
+              └─────TIMEOUT───┘
 ```
 
 Every device of the macro is from the SKY130 PDK. M1, M2, the clamps and the headers are g5v0d10v5 devices, the shunt capacitors Cp1 and Cp2 and the LX decaps are cap_mim_m3_1, and R1 is res_high_po. The output core (M2, Cp2 and the D1 and D2 clamps) is drawn, and measures 233.5 um by 46.5 um. The inductors, the resonator, the L-match and the element are off-chip.
@@ -20,7 +21,7 @@ doc/output_core.png is drawn by `make layout-png` from the layout of `make layou
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| TRIG | in | VDDL | 33 MHz trigger, clock of the sequencer |
+| TRIG | in | VDDL | 33 MHz trigger, clock of the sequencer, watched by the watchdog |
 | EN | in | VDDL | burst enable, asynchronous, low is power-down and sequencer reset |
 | NB[5:0] | in | VDDL | burst length N, static, 0 fires nothing and never wakes |
 | VDDL | supply | 1.62 to 1.98 V | trigger buffer, level shifter input, sequencer |
@@ -38,9 +39,9 @@ These are the limits that sign-off holds every simulated waveform to, at every c
 
 | Node | Limit | Basis |
 |---|---|---|
-| D2, output-switch drain | at most 10.0 V | the specification's drain peak row |
-| D1, output-switch gate | at most 5.5 V | the specification's gate peak row |
-| LX1, LX2 | at least -0.5 V, at re-clamp and when EN falls mid-burst | the project's own rows, where the pads' ESD diodes would begin to conduct |
+| D2, output-switch drain | at most 10.0 V | the specification's drain peak row, and the project's rows on EN falling mid-burst and on a stopped trigger |
+| D1, output-switch gate | at most 5.5 V | the specification's gate peak row, and the project's rows on EN falling mid-burst and on a stopped trigger |
+| LX1, LX2 | at least -0.5 V, at re-clamp, when EN falls mid-burst and when TRIG stops | the project's own rows, where the pads' ESD diodes would begin to conduct |
 
 The highest simulated values are in the electrical characteristics below.
 
@@ -69,7 +70,7 @@ The macro is characterized with the off-chip network below, which is part of eve
 
 ### Input rules
 
-- TRIG must run at 45 to 55 % duty from the EN rising edge until one cycle after the N-th fired pulse. A trigger that stops high or low while EN is high is never re-clamped by the macro (see Stuck trigger).
+- TRIG must run at 45 to 55 % duty from the EN rising edge until one cycle after the N-th fired pulse. A trigger that stops high or low while EN is high is clamped by the watchdog 2 to 5 periods after its last edge, and the macro then fires nothing until EN falls and rises again (see Stuck trigger).
 - EN must be low while VDDL ramps, so that PD holds the macro clamped while the supplies come up.
 - Power-down is EN low with TRIG held low. With TRIG running in power-down the sequencer's flops draw current that no testbench has measured.
 - NB[5:0] must be static while EN is high.
@@ -79,11 +80,13 @@ The macro is characterized with the off-chip network below, which is part of eve
 
 EN passes two flops, the first on the rising edge of TRIG and the second on the falling edge. At that falling edge WAKE rises, PD falls through the level shifter (headers on, clamps released) and FIRE opens the trigger gate. The gate passes exactly N rising edges of TRIG. At the falling edge that ends the N-th pulse, FIRE closes and PD rises, so the drain is clamped while M2 turns on at zero voltage and the resonator and element ring down into the clamp. FIRE and WAKE change only while TRIG is low, so the gated trigger carries no runt pulse.
 
+Every re-clamp turns the D1 clamp on before M1 can open on more than its running current. A G1 pulse that is high when FIRE falls (EN low or a watchdog trip in the middle of a pulse) is held until the trigger buffer reads PD high, and a pulse that has lasted longer than an ordinary trigger pulse is held until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp instead of through D1. Once FIRE is low no new pulse starts. The note on the clamp order (doc/notes/clamp-order.md) gives the reasons and the block figures.
+
 With EN rising just after a TRIG rising edge, the first pulse fires 2.0 trigger periods after EN, and with EN just after a falling edge 1.5 periods after it. Both phases fire their first pulse on the same rising edge of TRIG, and `make burst-en-falling` on commit 6505a4b gave the same burst figures within 0.01 %.
 
 ### Sequencer
 
-The burst sequencer is synthesisable SystemVerilog (rtl/sequencer.sv) with 10 flip-flops, placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) into 54 kit cells with a buf_2 on every pin. The flow times TRIG as a clock of 27.27 ns with a 13.64 ns high phase, so that every half-cycle path sees the shortest phase of a 45 % duty, at the ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5 % derate. EN and NB carry no hold check, because EN is released through the first synchronizer stage and NB is static. The routed netlist has no routing violation, a worst setup slack of 8.79 ns and a worst hold slack of 0.14 ns (doc/notes/sequencer-flow.md).
+The burst sequencer is synthesisable SystemVerilog (rtl/sequencer.sv) with 10 flip-flops, placed and routed by the stock OpenROAD flow on sky130hd (`make flow`) into 57 kit cells with a buf_2 on every pin. TIMEOUT enters its asynchronous clear beside EN. The flow times TRIG as a clock of 27.27 ns with a 13.64 ns high phase, so that every half-cycle path sees the shortest phase of a 45 % duty, at the ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5 % derate. EN and NB carry no hold check, because EN is released through the first synchronizer stage and NB is static. The routed netlist has no routing violation, and its worst setup and hold slacks are in the electrical characteristics (doc/notes/sequencer-flow.md).
 
 | Sequence | Checked by the sequencer testbench |
 |---|---|
@@ -92,12 +95,16 @@ The burst sequencer is synthesisable SystemVerilog (rtl/sequencer.sv) with 10 fl
 | EN just after a TRIG rising or falling edge | the first G1 pulse on the rising edge that the synchronizer allows |
 | EN falling mid-burst | PD raised at once, no further G1 pulse |
 | EN raised again after a burst | a second full burst |
+| TRIG stopping high or low mid-burst, EN high | PD raised 60 to 152 ns after the last TRIG rising edge, no further G1 pulse |
+| TRIG resuming after a timeout, EN still high | no G1 pulse until EN falls and rises again |
+| EN falling and rising after a timeout | a full burst of N |
+| a timeout at N = 63 | as for TRIG stopping mid-burst |
 
 The testbench runs the sequencer in d_cosim around the model of the chain with the trigger buffer and power-down block as transistors, at tt, and a reset test in Icarus checks that no output is unknown after EN falls from an unknown state, on the RTL and on the routed netlist.
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` on commit fa3eb7f. The rows other than the model's and the core bench's printed the same values on commit 6505a4b and in .ci/run on clean clones of 7be9ec8 and de466a8. The output core is extracted from its layout in both runs. The trigger buffer, driver stage and power-down block are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 54 kit cells (744 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
+The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit d050d8c. The output core is extracted from its layout in both runs. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 57 kit cells (768 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
 
 `make datasheet-tables` renders the tables marked as generated in this datasheet and the results table of the README from the runs' spec/values.csv. After a new sign-off run the commit named above must change with them.
 
@@ -105,26 +112,45 @@ The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signof
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Element peak (V) | at least 5.5 | 7.06 | 6.18 | 6.15 | 7.95 | 8.01 |
-| Drain peak (V) | at most 10.0 | 7.27 | 6.57 | 6.25 | 8.48 | 8.56 |
-| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.92 |
-| Efficiency (%) | at least 50 | 67.9 | 68.1 | 67.5 | 67.2 | 67.8 |
+| Element peak (V) | at least 5.5 | 7.06 | 6.19 | 6.15 | 7.96 | 8.02 |
+| Drain peak (V) | at most 10.0 | 7.27 | 6.56 | 6.25 | 8.48 | 8.56 |
+| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.91 |
+| Efficiency (%) | at least 50 | 68.0 | 68.1 | 67.5 | 67.2 | 67.8 |
 | Wake (cycles) | at most 10 | 5 | 6 | 6 | 5 | 5 |
-| Standby (uA) | at most 1.0 | 0.0014 | 0.0009 | 0.0018 | 0.0111 | 0.0018 |
-| Power-up, worst window (uA) | at most 1.0 | 0.058 | 0.049 | 0.066 | 0.074 | 0.056 |
+| Standby (uA) | at most 1.0 | 0.0015 | 0.0010 | 0.0022 | 0.0127 | 0.0021 |
+| Power-up, worst window (uA) | at most 1.0 | 0.068 | 0.059 | 0.078 | 0.089 | 0.064 |
 | Burst power (mW) | at most 35 at tt | 21.9 | | | | |
-| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.08 | 15.76 | 15.76 | 14.57 | 14.57 |
-| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.06 | -0.05 | -0.05 | -0.05 |
-| LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.10 | -0.09 | -0.12 | -0.11 | -0.09 |
-| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.009 | -0.031 | -0.019 | -0.004 | -0.005 |
-| LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.28 | -0.26 | -0.30 | -0.33 | -0.28 |
-| Core bench drain peak (V) | at most 10.0 | 7.29 | 6.84 | 6.34 | 8.47 | 8.56 |
+| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.12 | 15.80 | 15.80 | 14.61 | 14.59 |
+| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.04 | -0.03 | -0.04 | -0.05 | -0.05 |
+| LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.07 | -0.06 | -0.05 |
+| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.004 | -0.001 | -0.001 | -0.007 | -0.007 |
+| LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.15 | -0.14 | -0.16 | -0.17 | -0.14 |
+| Gate peak from EN falling at peak choke current (V) | at most 5.5 (own row) | 2.35 | 2.31 | 2.33 | 2.31 | 2.30 |
+| Drain peak from EN falling at peak choke current (V) | at most 10.0 (own row) | 1.22 | 1.35 | 1.55 | 1.25 | 0.97 |
+| Fired pulses in a burst of 32 | at least 32 and at most 32 (own row) | 32 | 32 | 32 | 32 | 32 |
+| TRIG stuck high, EN falling first: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
+| TRIG stuck high, EN falling first: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.44 | 8.49 |
+| TRIG stuck high, EN falling first: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.16 | -0.20 | -0.24 |
+| TRIG stuck high, EN falling first: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.06 | -0.06 | -0.07 |
+| TRIG stuck high, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.64 | 4.62 |
+| TRIG stuck high, watchdog: drain peak (V) | at most 10.0 (own row) | 7.24 | 6.78 | 6.32 | 8.42 | 8.50 |
+| TRIG stuck high, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.23 | -0.15 | -0.25 | -0.21 | -0.24 |
+| TRIG stuck high, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.04 | -0.04 | -0.06 | -0.07 |
+| TRIG stuck high, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 107.5 | 146.0 | 143.3 | 80.6 | 79.1 |
+| TRIG stuck high, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0005 | 0.0004 | 0.0015 | 0.0089 | 0.0005 |
+| TRIG stuck low, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
+| TRIG stuck low, watchdog: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.36 | 8.43 |
+| TRIG stuck low, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| TRIG stuck low, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.23 | -0.09 | -0.12 | -0.25 | -0.20 |
+| TRIG stuck low, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 92.4 | 130.9 | 128.2 | 65.4 | 63.9 |
+| TRIG stuck low, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0004 | 0.0002 | 0.0012 | 0.0079 | 0.0007 |
+| Core bench drain peak (V) | at most 10.0 | 7.29 | 6.83 | 6.33 | 8.48 | 8.56 |
 | Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.13 | 0.18 | 0.18 |
-| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.28 | 0.20 | 0.19 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.29 | 0.20 | 0.19 |
 | Sequencer bench failures | at most 0 at tt | 0 | | | | |
 | Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
 | Sequencer routing violations | at most 0 at tt | 0 | | | | |
-| Sequencer setup slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 8.79 | | | | |
+| Sequencer setup slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 8.84 | | | | |
 | Sequencer hold slack, slow and fast, 5 % derate (ns) | at least 0 at tt | 0.14 | | | | |
 
 <!-- end generated: electrical -->
@@ -137,7 +163,7 @@ The netlists of each run, as read from its run folder:
 
 | Values | Extracted from the layout | Schematic | Kit cells |
 |---|---|---|---|
-| build/signoff/yanpuls/spec/values.csv | output_core | driver_stage, power_down, trig_buffer | sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__a31oi_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__clkbuf_1, sky130_fd_sc_hd__clkbuf_16, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__dfrtn_1, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__nor4_2, sky130_fd_sc_hd__o21ai_0, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__xor2_1 |
+| build/signoff/yanpuls/spec/values.csv | output_core | driver_stage, power_down, trig_buffer, watchdog | sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__a31oi_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__clkbuf_1, sky130_fd_sc_hd__clkbuf_16, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__dfrtn_1, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__nor4_2, sky130_fd_sc_hd__o21ai_0, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__xor2_1 |
 | build/signoff/output_core/spec/values.csv | output_core | | |
 
 <!-- end generated: netlists -->
@@ -161,9 +187,10 @@ The six crossings that the operating ranges also allow (slow and cold at the hig
 | Figure | Value | Limit |
 |---|---|---|
 | Wake under mismatch, 8 samples at ss_cold (cycles) | 6 | at most 10 at ss_cold |
-| Trigger to peak delay, earliest corner (ns) | 14.57 at ff_cold | |
-| Trigger to peak delay, latest corner (ns) | 15.76 at ss_cold | |
-| Trigger to peak delay, spread over the corners (ns) | 1.20, missed | at most 1 (stretch) |
+| TRIG stuck low, last edge to PD high under mismatch, 8 samples at ff_cold (ns) | 62.2 to 67.1 | at least 60 and at most 152 at ff_cold |
+| Trigger to peak delay, earliest corner (ns) | 14.59 at ff_cold | |
+| Trigger to peak delay, latest corner (ns) | 15.80 at ss_hot | |
+| Trigger to peak delay, spread over the corners (ns) | 1.21, missed | at most 1 (stretch) |
 
 <!-- end generated: timing -->
 
@@ -173,24 +200,20 @@ The delay follows the passive corner rather than the devices or the supplies. Ov
 
 Standby is the current from all supplies, averaged over the last microsecond of 2 us with EN and TRIG low after a two-pulse burst. Power-up is the largest current with EN low in three windows: VDD1 and VDD2 up with VDDL at 0, VDD1 and VDDL up with VDD2 at 0, and all supplies up. Both are in the electrical characteristics, against the specification's 1 uA at every corner.
 
-Both figures include the sequencer's own cells. In these two testbenches the sequencer is the flow's routed netlist, written as SPICE of the kit cells, so its leakage on VDDL enters both figures. The highest standby current, 0.011 uA at ff_hot, is about 1 % of the specification's 1 uA.
+Both figures include the sequencer's own cells. In these two testbenches the sequencer is the flow's routed netlist, written as SPICE of the kit cells, so its leakage on VDDL enters both figures. The highest standby current, 0.013 uA at ff_hot, is about 1 % of the specification's 1 uA.
 
 ## Stuck trigger
 
-`make trig-stuck` runs a burst of 32 in which TRIG stops high after rising edge 17, and one in which it stops low after pulse 16. EN falls 16 periods later. Currents are averaged over the last three periods before EN falls, and the clamped drain is the highest D2 between one and three periods after it. The figures come from `make trig-stuck` on commit de5665e, with the output core extracted and the other blocks as schematics.
+The sequencer is clocked by TRIG, so a trigger that stops while EN is high would hold the macro awake: M1 on and up to 24.5 mA from VDD1 with TRIG stuck high, or D1 at VDD1 with M2 half on and up to 46.8 mA from VDD2 with TRIG stuck low (ff_cold, EN falling 16 periods after the stop, commit de5665e). The watchdog ends both. It is an RC timer on VDDL that each rising edge of TRIG empties and that runs only while WAKE is high. When no rising edge comes for 2 to 5 trigger periods, a Schmitt trigger on the timer sets a latch, and the latched TIMEOUT clears the sequencer like EN low. WAKE falls, PD rises, and the chain is clamped in the order described under Operation. TIMEOUT stays latched until EN falls, so a trigger that resumes fires nothing until EN falls and rises again, and the burst after that is a full burst of N. In power-down the timer's feed is off and its capacitor is held at VSS, so the watchdog draws no current.
 
-| Figure | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|
-| Stuck high, highest gate D1 (V) | 2.25 | 2.18 | 2.17 |
-| Stuck high, highest drain D2 (V) | 5.98 | 8.44 | 8.49 |
-| Stuck high, VDD1 current (mA) | 9.49 | 22.7 | 24.5 |
-| Stuck high, drain after EN falls (V) | 0.12 | 0.11 | 0.09 |
-| Stuck low, highest gate D1 (V) | 2.99 | 3.55 | 3.55 |
-| Stuck low, highest drain D2 (V) | 5.90 | 7.26 | 7.75 |
-| Stuck low, VDD2 current (mA) | 15.1 | 44.0 | 46.8 |
-| Stuck low, drain after EN falls (V) | 0.21 | 0.23 | 0.23 |
+| Watchdog figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Last TRIG rising edge to TIMEOUT (ns) | 104.8 | 142.5 | 139.6 | 78.2 | 76.9 |
+| Timer peak with TRIG running (V) | 0.47 | 0.34 | 0.33 | 0.64 | 0.66 |
 
-The drain stays below 10 V in these runs, but a stuck trigger holds its current until EN falls. TRIG stuck high draws up to 24.5 mA from VDD1. With TRIG stuck low, D1 rests at VDD1 and M2 is half on, which draws up to 46.8 mA from VDD2. EN low clamps the macro in both cases.
+These come from the watchdog's block testbench (benches/watchdog.sp, TRIG and EN from 50 ohm, WAKE through the sequencer's output cell), `signoff sim signoff/yanpuls.toml watchdog --corner CORNER --samples 0` on commit 7335424. The Schmitt trigger's rising threshold is 0.65 to 0.69 of VDDL, so a running trigger leaves the timer at half the threshold or less.
+
+The stuck-trigger testbenches run the whole macro from power-down. trig_stuck_high stops TRIG high after pulse 16 of a burst of 32 twice: in the first burst EN falls 1.5 periods after the stop, before the watchdog can trip, and in the second EN stays high and the watchdog ends the burst. trig_stuck_low stops TRIG low after pulse 16 and leaves EN high. D1, D2, LX1 and LX2 are read over the whole burst, through both clamps, until the next EN edge or the end of the run. The re-clamp time runs from the last TRIG edge (the rising edge for a trigger stuck high, the falling edge for one stuck low) to PD at VDD2/2, and the supply current is the sum of the three supplies' currents, each averaged over 0.25 us from 1 us after PD rises with EN still high and taken as a magnitude. The rows are in the electrical characteristics, and the re-clamp time under mismatch is under Timing.
 
 ## Start-up
 
@@ -206,8 +229,8 @@ The table below gives the overshoot and swing-back at every corner, the worse of
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Steady amplitude, burst of the largest overshoot (V) | 7.50 | 6.58 | 6.53 | 8.45 | 8.52 |
-| Largest amplitude at start-up (V) | 11.05 | 9.81 | 9.67 | 12.34 | 12.48 |
+| Steady amplitude, burst of the largest overshoot (V) | 7.51 | 6.58 | 6.53 | 8.45 | 8.52 |
+| Largest amplitude at start-up (V) | 11.05 | 9.82 | 9.67 | 12.34 | 12.48 |
 | Largest amplitude over steady | 1.47 | 1.49 | 1.48 | 1.46 | 1.46 |
 | Cycle of the largest amplitude | 8 | 9 | 9 | 8 | 8 |
 | Least amplitude after it, over steady | 0.934 | 0.932 | 0.935 | 0.936 | 0.934 |
@@ -217,6 +240,10 @@ The table below gives the overshoot and swing-back at every corner, the worse of
 
 The swing-back sets the margin of the wake count, which counts to the last cycle under 90 % of steady. With the series resonator at 2.8 uH and 10.3 pF it fell to 0.897 of steady at the crossing ff_cold_rc_high, and wake read 19 cycles there (`make crossings`, commit 7796654). The resonator was raised to 4.0 uH and 6.73 pF at the same excess reactance, which slows the drive to the L-match and damps the ring between the match and the motional branch. The least swing-back is now 0.923 of steady at that crossing, at a cost of about 4 % of element amplitude and 2 points of efficiency (doc/notes/wake-undershoot.md).
 
+## Element spread
+
+The element's motional resistance spreads over an array and moves with bias. `make element-spread` runs the burst at the five corners with Rm at 1.6, 2.0 and 2.4 kohm and judges every row that reads the burst. At 2.0 and 2.4 kohm every bound row is met at every corner. At 1.6 kohm two rows miss: the wake reads 21 to 22 cycles at every corner, because the element envelope overshoots to about 1.7 times steady and swings back to 0.87 of it near cycle 19, and the element peak is 5.28 V at ss_hot and 5.30 V at ss_cold. Three recorded attempts at a wider network each missed a row that the present network meets, so the network is unchanged and both misses are listed as open in signoff/pending. The record, with its run and the attempts, is doc/element-spread.md.
+
 ## Burst waveform
 
 ![Drain and element voltage of a burst at tt](burst_tt.png)
@@ -225,7 +252,7 @@ doc/burst_tt.png shows D2 and the element of the 45 % burst at tt. It is drawn b
 
 ## Records of the model
 
-The Verilog-A model, compiled by OpenVAF, replaces M1, M2 and the two clamps with smooth switches whose channel (on-resistance against gate voltage and threshold), drain charge and gate charge with its gate-drain part are fitted to block runs of the cells at the same corner. Cp1, Cp2, R1 and the board network stay as they are. The model bench runs one burst of the chain on the model and on the transistors at every corner of the sign-off run, and the two agree within 0.18 % on the steady element amplitude (the specification allows 8 %) and within 0.28 % on the D1 peak (electrical characteristics). The records below are runs of the model at tt, made by `make model-load`, `make model-spectrum` and `make model-cp2-split` on commit fa3eb7f, with the chain fed through the power-down block. The reference of the model, its parameters at every corner and the full tables are in doc/model.md.
+The Verilog-A model, compiled by OpenVAF, replaces M1, M2 and the two clamps with smooth switches whose channel (on-resistance against gate voltage and threshold), drain charge and gate charge with its gate-drain part are fitted to block runs of the cells at the same corner. Cp1, Cp2, R1 and the board network stay as they are. The model bench runs one burst of the chain on the model and on the transistors at every corner of the sign-off run, and the two agree within 0.18 % on the steady element amplitude (the specification allows 8 %) and within 0.29 % on the D1 peak (electrical characteristics). The records below are runs of the model at tt, made by `make model-load`, `make model-spectrum` and `make model-cp2-split` on commit fa3eb7f, with the chain fed through the power-down block. The reference of the model, its parameters at every corner and the full tables are in doc/model.md.
 
 ### Efficiency against load
 
