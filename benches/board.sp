@@ -11,8 +11,8 @@
 .param lres=4.0u cres=6.73p
 .param lmatch=2.85u cmatch=5.5p
 
-* motional resistance of the element, moved by make element-spread
-.param rm=2k
+* motional resistance and capacitance of the element, moved by make element-spread
+.param rm=2k cm=0.161p
 
 .subckt pin pad board
 lpin pad board 0.5n
@@ -59,6 +59,6 @@ rbias elem 0 1meg
 * element, butterworth-van dyke
 celement elem 0 2p
 lmotion elem motion1 145u
-cmotion motion1 motion2 0.161p
+cmotion motion1 motion2 {cm}
 rmotion motion2 motion3 {rm}
 vmotion motion3 0 0

@@ -49,6 +49,10 @@ tran 50p 3.43u 0 50p
 let rm_simulated = @rmotion[resistance]
 echo "$&rm_simulated" > burst_rm.txt
 
+* and checks cm against the value that signoff swept
+let cm_simulated = @cmotion[capacitance]
+echo "$&cm_simulated" > burst_cm.txt
+
 set wr_singlescale
 set wr_vecnames
 wrdata burst.dat v(trig) v(en) v(xdut.g1) v(d1) v(d2) v(lx1) v(lx2) v(elem) v(vddl) v(vdd1) v(vdd2)

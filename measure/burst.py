@@ -49,8 +49,9 @@ SUPPLIES = (
     ("v(vdd2)", "i(vsup2)"),
 )
 
-# the burst deck writes the motional resistance it simulated beside its data
+# the burst deck writes the motional resistance and capacitance it simulated beside its data
 RM_FILE = "burst_rm.txt"
+CM_FILE = "burst_cm.txt"
 RM_TOLERANCE = 1e-6
 
 STEADY_PERIODS = 10
@@ -375,18 +376,22 @@ def reclamp_figures(wave):
 
 
 def read_rm(path):
+    return read_element(path, "Rm", "resistance")
+
+
+def read_element(path, name, quantity):
     path = resolve(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: file not found, the burst deck writes the element's Rm there")
+        raise MeasureError(f"{path}: file not found, the burst deck writes the element's {name} there")
     fields = path.read_text(errors="replace").split()
     if len(fields) != 1:
-        raise MeasureError(f"{path}: one value of Rm expected, found {len(fields)}")
+        raise MeasureError(f"{path}: one value of {name} expected, found {len(fields)}")
     try:
         value = float(fields[0])
     except ValueError:
-        raise MeasureError(f"{path}: Rm {fields[0]!r} is not a number") from None
+        raise MeasureError(f"{path}: {name} {fields[0]!r} is not a number") from None
     if not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"{path}: Rm {fields[0]} is not a positive resistance")
+        raise MeasureError(f"{path}: {name} {fields[0]} is not a positive {quantity}")
     return value
 
 
@@ -414,6 +419,20 @@ def element_rm(data, given):
         if not agree(rm, expected):
             raise MeasureError(f"signoff set rm = {swept} but the deck simulated Rm {rm:g}")
     return rm
+
+
+def check_cm(data):
+    # nothing to compare unless signoff moved cm
+    swept = os.environ.get("SIGNOFF_CM")
+    if swept is None:
+        return
+    try:
+        expected = float(swept)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_CM={swept!r} is not a number") from None
+    cm = read_element(resolve(data).with_name(CM_FILE), "Cm", "capacitance")
+    if not agree(cm, expected):
+        raise MeasureError(f"signoff set cm = {swept} but the deck simulated Cm {cm:g}")
 
 
 def parse_arguments(argv):
@@ -449,6 +468,7 @@ def main(argv=None):
         if arguments.reclamp:
             return reclamp_figures(read_waveform(resolve(arguments.file), RECLAMP_COLUMNS))
         wave = read_waveform(resolve(arguments.file), COLUMNS)
+        check_cm(arguments.file)
         settings = Settings(
             frequency=arguments.frequency,
             rm=element_rm(arguments.file, arguments.rm),

@@ -56,29 +56,43 @@ def figure_value(figures, name, where):
 
 
 def run_folder(runs, bench, corner, setting=None):
-    # signoff sim --at rm=1600 runs corner tt in the folder tt_rm_1600.0
-    name = corner if setting is None else f"{corner}_{setting[0]}_{setting[1]!r}"
-    folder = Path(runs) / "spec" / bench / name
-    if not folder.is_dir():
-        raise MeasureError(f"{bench} at {corner}{setting_text(setting)}: no run folder {folder}")
-    return folder
+    # signoff sim --at rm=1600 runs corner tt in the folder tt_rm_1600.0, and with
+    # --at cm=1.53e-13 --at rm=2400 in tt_cm_1.53e-13_rm_2400.0 (parameters by name)
+    name = corner + "".join(f"_{parameter}_{value!r}" for parameter, value in sorted(setting or ()))
+    where = f"{bench} at {corner}{setting_text(setting)}"
+    folders = [Path(folder) / "spec" / bench / name for folder in runs]
+    found = [folder for folder in folders if folder.is_dir()]
+    if not found:
+        raise MeasureError(f"{where}: no run folder {' or '.join(map(str, folders))}")
+    if len(found) > 1:
+        raise MeasureError(f"{where}: run folders {' and '.join(map(str, found))} both hold it")
+    return found[0]
 
 
 def setting_text(setting):
-    return "" if setting is None else f" with {setting[0]} = {setting[1]:g}"
+    return "" if setting is None else " with " + case_text(setting)
+
+
+def case_text(setting):
+    return ", ".join(f"{name} = {value:g}" for name, value in setting)
 
 
 def parse_setting(text):
-    name, equals, value = text.partition("=")
-    if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name):
-        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
-    try:
-        number = float(value)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise argparse.ArgumentTypeError(f"{text!r}: {value!r} is not finite")
-    return name, number
+    setting = []
+    for part in text.split(","):
+        name, equals, value = part.partition("=")
+        if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name):
+            raise argparse.ArgumentTypeError(f"{text!r}: {part!r} is not NAME=VALUE")
+        try:
+            number = float(value)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r}: {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise argparse.ArgumentTypeError(f"{text!r}: {value!r} is not finite")
+        if name in dict(setting):
+            raise argparse.ArgumentTypeError(f"{text!r}: {name} is given twice")
+        setting.append((name, number))
+    return tuple(setting)
 
 
 def limit_text(row):
@@ -94,8 +108,12 @@ def limit_text(row):
     return text
 
 
+def bound(row, corner):
+    return not row.get("corners") or corner in row["corners"]
+
+
 def judge(row, corner, value):
-    if row.get("corners") and corner not in row["corners"]:
+    if not bound(row, corner):
         return "not bound"
     met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
     verdict = "met" if met else "**missed**"
@@ -121,16 +139,32 @@ def table(arguments):
     missing_benches = set(arguments.benches) - {row["bench"] for row in rows}
     errors = [f"{bench}: no row reads a figure of this bench" for bench in sorted(missing_benches)]
 
+    worst_rows = []
+    for name in arguments.worst or []:
+        found = [row for row in rows if row["name"] == name]
+        if not found:
+            raise MeasureError(f"--worst {name}: no row of that name reads these benches")
+        if ("min" in found[0]) == ("max" in found[0]):
+            raise MeasureError(f"--worst {name}: the row needs a least or a most limit, not both")
+        worst_rows.append(found[0])
+
     lines = []
     if arguments.tree:
         lines += [f"Tree: {tree_text(arguments.tree)}.", ""]
     settings = arguments.at or [None]
-    for setting in settings:
+    cases = []
+    for index, setting in enumerate(settings):
         if setting is not None:
-            if len(settings) > 1 and setting is not settings[0]:
+            if index:
                 lines.append("")
-            lines += [f"With {setting[0]} = {setting[1]:g}:", ""]
-        lines += corner_table(arguments, rows, setting, errors)
+            lines += [f"With {case_text(setting)}:", ""]
+        case_lines, cells = corner_table(arguments, rows, setting, errors)
+        lines += case_lines
+        cases.append((setting, cells))
+
+    if worst_rows:
+        lines += ["", "Worst bound corner of each case:", ""]
+        lines += worst_table(arguments.corners, worst_rows, cases)
 
     print("\n".join(lines))
     for error in errors:
@@ -176,6 +210,27 @@ def corner_table(arguments, rows, setting, errors):
     delays = [cells[name, corner] for (name, corner) in cells if name == "delay_latest"]
     if delays:
         lines += ["", f"Delay spread over these corners: {max(delays) - min(delays):.3f} ns."]
+    return lines, cells
+
+
+def worst_table(corners, rows, cases):
+    lines = ["| Case | " + " | ".join(f"{row['name']} ({limit_text(row)})" for row in rows) + " |"]
+    lines.append("|---|" + "---|" * len(rows))
+    for setting, cells in cases:
+        entries = []
+        for row in rows:
+            judged = [corner for corner in corners if bound(row, corner)]
+            found = [(cells[row["name"], corner], corner) for corner in judged if (row["name"], corner) in cells]
+            if not found or len(found) < len(judged):
+                entries.append("**no figure**")
+                continue
+            # the first corner in the given order wins a tie
+            pick = min if "min" in row else max
+            value, corner = pick(found, key=lambda item: item[0])
+            verdict = judge(row, corner, value)
+            entries.append(f"{value:.4g} at {corner}" + ("" if verdict.startswith("met") else f" {verdict}"))
+        name = "nominal" if setting is None else case_text(setting)
+        lines.append(f"| {name} | " + " | ".join(entries) + " |")
     return lines
 
 
@@ -240,14 +295,20 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     table_parser = commands.add_parser("table", help="row figures at each corner against their limits")
-    table_parser.add_argument("--runs", required=True, help="the --out folder of signoff sim")
+    table_parser.add_argument(
+        "--runs", nargs="+", required=True, help="the --out folders of signoff sim, each run in exactly one"
+    )
     table_parser.add_argument("--limits", nargs="+", required=True)
     table_parser.add_argument("--benches", nargs="+", required=True)
     table_parser.add_argument("--corners", nargs="+", required=True)
     table_parser.add_argument("--tree", help="git commit and status, one line each")
     table_parser.add_argument(
-        "--at", nargs="+", type=parse_setting, metavar="NAME=VALUE",
-        help="one table for each parameter value that signoff sim --at swept",
+        "--at", nargs="+", type=parse_setting, metavar="NAME=VALUE[,NAME=VALUE]",
+        help="one table for each case that signoff sim --at ran, its parameters joined by commas",
+    )
+    table_parser.add_argument(
+        "--worst", nargs="+", metavar="ROW",
+        help="rows summed up at their worst bound corner, one line for each case",
     )
     table_parser.set_defaults(action=table)
 

@@ -342,7 +342,7 @@ def printed_efficiency(path, *options):
     result = subprocess.run(
         [sys.executable, "-m", "measure.burst", "--file", str(path), *options],
         cwd=ROOT, capture_output=True, text=True, check=False,
-        env={key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_RM")},
+        env={key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_RM", "SIGNOFF_CM")},
     )
     if result.returncode != 0:
         return None, result.stderr
@@ -413,6 +413,39 @@ def test_signoff_parameter_must_match_the_deck(tmp_path, monkeypatch, capsys, sw
     else:
         assert output.out == ""
         assert "SIGNOFF_RM" in output.err or "signoff set rm" in output.err
+
+
+@pytest.mark.parametrize(
+    "written, swept, passes",
+    [("1.53e-13", "1.53e-13", True), ("1.69e-13", "1.69e-13", True), ("1.61e-13", "1.53e-13", False),
+     ("1.53e-13", "1.61e-13", False), (None, "1.53e-13", False), ("0.153p", "1.53e-13", False),
+     ("1.53e-13", "0.153p", False)],
+)
+def test_signoff_cm_must_match_the_deck(tmp_path, monkeypatch, capsys, written, swept, passes):
+    make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND))
+    if written is not None:
+        (tmp_path / burst.CM_FILE).write_text(written + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RM", raising=False)
+    monkeypatch.setenv("SIGNOFF_CM", swept)
+    monkeypatch.chdir(ROOT)
+    assert burst.main([]) == (0 if passes else 1)
+    output = capsys.readouterr()
+    if passes:
+        assert "efficiency_pct = " in output.out
+    else:
+        assert output.out == ""
+        assert "SIGNOFF_CM" in output.err or "Cm" in output.err
+
+
+def test_cm_is_not_read_unless_swept(tmp_path, monkeypatch, capsys):
+    make_file(tmp_path, (synthetic.FIRST, synthetic.SECOND))
+    (tmp_path / burst.CM_FILE).write_text("garbled\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RM", raising=False)
+    monkeypatch.delenv("SIGNOFF_CM", raising=False)
+    monkeypatch.chdir(ROOT)
+    assert burst.main([]) == 0, capsys.readouterr().err
 
 
 def test_reclamp_needs_no_rm(tmp_path, monkeypatch):

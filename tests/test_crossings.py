@@ -161,3 +161,120 @@ def test_stretch_miss_does_not_fail(tmp_path, capsys):
     assert status == 0, output.err
     assert "| 23 **missed** (stretch) | 18 met (stretch) |" in output.out
 
+
+
+# element peak, wake and power at two parameters, in the folders signoff names by parameter
+CM_RUNS = {
+    "tt_cm_1.53e-13_rm_2400.0": (8.40, 5, 26.0),
+    "ss_hot_cm_1.53e-13_rm_2400.0": (7.10, 12, 20.0),
+    "tt_cm_1.69e-13_rm_2000.0": (6.50, 6, 22.0),
+    "ss_hot_cm_1.69e-13_rm_2000.0": (5.60, 7, 17.0),
+}
+
+
+def cm_table(root, capsys, at, worst=None, runs=None):
+    first, limits, tree = write_runs(root / "rm")
+    second, _, _ = write_runs(root / "cm", CM_RUNS)
+    arguments = ["table", "--runs", *(runs or (str(first), str(second))), "--limits", str(limits),
+                 "--benches", "burst", "--corners", "tt", "ss_hot", "--tree", str(tree), "--at", *at]
+    if worst:
+        arguments += ["--worst", *worst]
+    status = crossings.main(arguments)
+    output = capsys.readouterr()
+    return status, output.out, output.err
+
+
+@pytest.mark.parametrize("case", ["cm=1.53e-13,rm=2400", "rm=2400,cm=1.53e-13"])
+def test_two_parameters_in_either_order(tmp_path, capsys, case):
+    status, out, err = cm_table(tmp_path, capsys, ("rm=2400", case))
+    assert status == 1
+    name = case.replace("=", " = ").replace(",", ", ")
+    assert err.splitlines() == [f"crossings: error: wake missed at ss_hot with {name}: 12, at most 10 cycles"]
+    found = tables(out)
+    assert list(found) == ["With rm = 2400:", f"With {name}:"]
+    assert found[f"With {name}:"][:2] == [
+        "| element_peak | burst.element_peak_v | at least 5.5 V | 8.4 met | 7.1 met |",
+        "| wake | burst.wake_cycles | at most 10 cycles | 5 met | 12 **missed** |",
+    ]
+
+
+def test_run_in_two_folders_fails(tmp_path, capsys):
+    write_runs(tmp_path / "again", CM_RUNS)
+    folders = [str(tmp_path / name / "runs") for name in ("cm", "rm", "again")]
+    status, _, err = cm_table(tmp_path, capsys, ("cm=1.69e-13,rm=2000",), runs=folders)
+    assert status == 1
+    assert "burst at tt with cm = 1.69e-13, rm = 2000: run folders" in err
+    assert "both hold it" in err
+
+
+def test_case_in_no_folder_names_every_folder(tmp_path, capsys):
+    status, out, err = cm_table(tmp_path, capsys, ("cm=1.53e-13,rm=2000",))
+    assert status == 1
+    assert "**no figure**" in out
+    assert "rm/runs/spec/burst/tt_cm_1.53e-13_rm_2000.0 or " in err
+    assert "cm/runs/spec/burst/tt_cm_1.53e-13_rm_2000.0" in err
+
+
+def worst_lines(text):
+    lines = text.split("Worst bound corner of each case:\n\n", 1)[1].splitlines()
+    return lines[2:]
+
+
+def test_worst_corner_of_each_case(tmp_path, capsys):
+    status, out, err = cm_table(tmp_path, capsys, ("rm=1600", "cm=1.69e-13,rm=2000", "rm=2400"),
+                                worst=("element_peak", "wake", "burst_power"))
+    assert status == 1
+    assert out.split("Worst bound corner of each case:\n\n", 1)[1].splitlines()[0] == (
+        "| Case | element_peak (at least 5.5 V) | wake (at most 10 cycles) | burst_power (at most 35 mW at tt) |"
+    )
+    # least element peak and most wake, whichever corner comes first; power at tt alone
+    assert worst_lines(out) == [
+        "| rm = 1600 | 5.28 at ss_hot **missed** | 22 at tt **missed** | 19.1 at tt |",
+        "| cm = 1.69e-13, rm = 2000 | 5.6 at ss_hot | 7 at ss_hot | 22 at tt |",
+        "| rm = 2400 | 6.9 at ss_hot | 6 at ss_hot | 23 at tt |",
+    ]
+
+
+def test_worst_corner_in_the_other_corner_order(tmp_path, capsys):
+    first, limits, tree = write_runs(tmp_path / "rm")
+    status = crossings.main(["table", "--runs", str(first), "--limits", str(limits), "--benches", "burst",
+                             "--corners", "ss_hot", "tt", "--at", "rm=2400", "rm=1600",
+                             "--worst", "wake", "element_peak"])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert worst_lines(out) == [
+        "| rm = 2400 | 6 at ss_hot | 6.9 at ss_hot |",
+        "| rm = 1600 | 22 at ss_hot **missed** | 5.28 at ss_hot **missed** |",
+    ]
+
+
+def test_worst_with_a_missing_figure(tmp_path, capsys):
+    runs, limits, _ = write_runs(tmp_path)
+    log = runs / "spec" / "burst" / "tt_rm_2400.0" / "post.log"
+    log.write_text(log.read_text().replace("wake_cycles = 5\n", ""))
+    status = crossings.main(["table", "--runs", str(runs), "--limits", str(limits), "--benches", "burst",
+                             "--corners", "tt", "ss_hot", "--at", "rm=2400", "--worst", "wake", "element_peak"])
+    output = capsys.readouterr()
+    assert status == 1
+    assert "wake_cycles is not printed" in output.err
+    assert worst_lines(output.out) == ["| rm = 2400 | **no figure** | 6.9 at ss_hot |"]
+
+
+@pytest.mark.parametrize("row, message", [("drain_peak", "no row of that name"), ("pulses", "not both")])
+def test_worst_of_an_unusable_row_fails(tmp_path, capsys, row, message):
+    runs, limits, _ = write_runs(tmp_path)
+    limits.write_text(LIMITS + '\n[[spec]]\nname = "pulses"\nfigure = "burst.wake_cycles"\nmin = 0\nmax = 32\n')
+    status = crossings.main(["table", "--runs", str(runs), "--limits", str(limits), "--benches", "burst",
+                             "--corners", "tt", "--at", "rm=2400", "--worst", row])
+    assert status == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["rm=2400,rm=2000", "rm=2400,", "rm=2400,cm", "rm=2400,cm=0.153p", ",rm=2400"])
+def test_garbled_case_fails(tmp_path, capsys, text):
+    runs, limits, _ = write_runs(tmp_path)
+    with pytest.raises(SystemExit) as error:
+        crossings.main(["table", "--runs", str(runs), "--limits", str(limits), "--benches", "burst",
+                        "--corners", "tt", "--at", text])
+    assert error.value.code == 2
+    assert "--at" in capsys.readouterr().err
