@@ -3,7 +3,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 
-CELLS := trig_buffer driver_stage output_core power_down watchdog
+CELLS := trig_delay trig_buffer driver_stage output_core power_down watchdog
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists clean

@@ -5,16 +5,20 @@
 
 .subckt yanpuls TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 VDDL VDD1 VDD2 VSS LX1 LX2 D1 D2
 
-* burst sequencer with its pin buffers
-xsequencer TRIG EN NB0 NB1 NB2 NB3 NB4 NB5 TIMEOUT WAKE FIRE VDDL VSS sequencer_io
+* trigger input, closed while EN is low or after a timeout, with its run from the pad
+xtrig_delay TRIG EN TIMEOUT TRIGD VDDL VSS trig_delay
+cwire_trig TRIG VSS 10f
 
-* missing-trigger watchdog, with its runs from the trigger pin and to the sequencer
-xwatchdog TRIG EN WAKE TIMEOUT VDDL VSS watchdog
-cwire_trig_watchdog TRIG VSS 10f
+* burst sequencer with its pin buffers
+xsequencer TRIGD EN NB0 NB1 NB2 NB3 NB4 NB5 TIMEOUT WAKE FIRE VDDL VSS sequencer_io
+
+* missing-trigger watchdog, with its runs from the trigger input and to the sequencer
+xwatchdog TRIGD EN WAKE TIMEOUT VDDL VSS watchdog
+cwire_trigd_watchdog TRIGD VSS 10f
 cwire_timeout TIMEOUT VSS 20f
 
 * class e chain
-xtrig TRIG FIRE PD G1 VDDL VSS trig_buffer
+xtrig TRIGD FIRE PD G1 VDDL VSS trig_buffer
 xdriver G1 D1 VSS driver_stage
 xoutput D1 D2 PD VSS output_core
 
