@@ -5,8 +5,8 @@
 .param tcycle={1/fop} tedge=0.4n
 .param tstart=150n
 
-* chain with its power-down block; the sequencer is left out
-xtrig trig fire pd g1 vddl vss trig_buffer
+* chain with its power-down block; the sequencer and the watchdog are left out, so ARM is tied high
+xtrig trig fire vddl pd g1 vddl vss trig_buffer
 xdriver g1 d1 vss driver_stage
 xoutput d1 d2 pd vss output_core
 xpower wake pd lx1 lx2 vddl vdd1 vdd2 vss power_down

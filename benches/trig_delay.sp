@@ -29,8 +29,8 @@ xdut trig en timeout trigd vddl 0 trig_delay
 
 * loads of the assembly: the sequencer's input cell, the trigger buffer, the watchdog and its run
 xsequencer trigd 0 0 vddw vddw sequencer_trig sky130_fd_sc_hd__buf_1
-xbuffer trigd fire pd g1 vddw 0 trig_buffer
-xwatchdog trigd en 0 watchdog_timeout vddw 0 watchdog
+xbuffer trigd fire arm pd g1 vddw 0 trig_buffer
+xwatchdog trigd en 0 watchdog_timeout arm vddw 0 watchdog
 cwire_trigd_watchdog trigd 0 10f
 
 * fire follows EN, and PD is its complement at the output supply; g1 carries the driver's gate

@@ -43,7 +43,7 @@ class Chain:
             ".param twake={tstart - 0.5*tcycle}",
             f".param tclamp={{tstart + {self.pulses - 1}*tcycle + {self.duty}*tcycle + 1n}}",
             "",
-            "xtrig trig fire pd g1 vddl vss trig_buffer",
+            "xtrig trig fire vddl pd g1 vddl vss trig_buffer",
             f"xdriver g1 d1 vss {driver}",
             f"xoutput d1 d2 pd vss {core}",
             "cwire_d1 d1 vss 30f",

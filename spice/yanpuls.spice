@@ -13,12 +13,12 @@ cwire_trig TRIG VSS 10f
 xsequencer TRIGD EN NB0 NB1 NB2 NB3 NB4 NB5 TIMEOUT WAKE FIRE VDDL VSS sequencer_io
 
 * missing-trigger watchdog, with its runs from the trigger input and to the sequencer
-xwatchdog TRIGD EN WAKE TIMEOUT VDDL VSS watchdog
+xwatchdog TRIGD EN WAKE TIMEOUT ARM VDDL VSS watchdog
 cwire_trigd_watchdog TRIGD VSS 10f
 cwire_timeout TIMEOUT VSS 20f
 
 * class e chain
-xtrig TRIGD FIRE PD G1 VDDL VSS trig_buffer
+xtrig TRIGD FIRE ARM PD G1 VDDL VSS trig_buffer
 xdriver G1 D1 VSS driver_stage
 xoutput D1 D2 PD VSS output_core
 

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -500 -300 0 0 {name=p1 lab=TRIG}
 C {ipin.sym} -500 -260 0 0 {name=p2 lab=FIRE}
+C {ipin.sym} -500 -340 0 0 {name=p7 lab=ARM}
 C {ipin.sym} -500 -220 0 0 {name=p6 lab=PD}
 C {opin.sym} -460 -180 0 0 {name=p3 lab=G1}
 C {iopin.sym} -500 -140 0 0 {name=p4 lab=VDDL}
@@ -134,7 +135,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -280 170 0 1 {name=l25 lab=STACK}
 C {lab_pin.sym} -320 200 0 0 {name=l26 lab=FIRE}
-C {lab_pin.sym} -280 230 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} -280 230 0 1 {name=l27 lab=FIRE_ARM}
 C {lab_pin.sym} -280 200 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=M14
 W=1
@@ -190,6 +191,43 @@ C {lab_pin.sym} 120 270 0 1 {name=l37 lab=HOLD_N}
 C {lab_pin.sym} 80 300 0 0 {name=l38 lab=PDLB}
 C {lab_pin.sym} 120 330 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 120 300 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=M27
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 270 0 1 {name=l114 lab=FIRE_ARM}
+C {lab_pin.sym} -320 300 0 0 {name=l115 lab=ARM}
+C {lab_pin.sym} -280 330 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} -280 300 0 1 {name=l117 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -500 0 0 {name=M28
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -530 0 1 {name=l118 lab=VDDL}
+C {lab_pin.sym} 280 -500 0 0 {name=l119 lab=ARM}
+C {lab_pin.sym} 320 -470 0 1 {name=l120 lab=HOLD_P}
+C {lab_pin.sym} 320 -500 0 1 {name=l121 lab=VDDL}
+T {m27, m28: a new pulse needs arm as well as fire; arm is held while trig is high, so a passed pulse is never cut by it} -360 310 0 0 0.2 0.2 {}
 T {gate: fire passes trig; a pulse that is high when fire falls is held by inv1} -360 250 0 0 0.2 0.2 {}
 T {until pd reads high (pdlb low), or until trig falls if trig has been high for longer than a trigger pulse (long),} -360 270 0 0 0.2 0.2 {}
 T {so m1 stays on and the ldc1 current decays in the lx1 clamp instead of flying d1; no pulse starts once fire is low} -360 290 0 0 0.2 0.2 {}
