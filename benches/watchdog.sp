@@ -50,7 +50,7 @@ xdut trigd en wake timeout arm vddl 0 watchdog
 .control
 set num_threads=1
 save v(trigd) v(en) v(wake) v(timeout) v(arm) v(vddl) i(vsupl)
-tran 20p 2.23u 0 50p
+tran 50p 2.23u 0 100p
 set wr_singlescale
 set wr_vecnames
 wrdata watchdog.dat v(trigd) v(en) v(wake) v(timeout) v(arm) v(vddl) i(vsupl)
