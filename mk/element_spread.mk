@@ -3,10 +3,11 @@ ELEMENT_SPREAD_CORNERS := tt ss_cold ss_hot ff_hot ff_cold
 ELEMENT_SPREAD_LIMITS := signoff/yanpuls.limits.toml signoff/yanpuls.toml
 ELEMENT_SPREAD_JOBS := 3
 
-# bursts of the record timed out at the bench's 15 minutes with three runs side by side on a
-# shared machine, so the record runs through a configuration that adds patience and nothing
-# else; the drain's sizing corners run first
-ELEMENT_SPREAD_PATIENCE := 3
+# a burst took 39 minutes at tt and the fast corners with three runs side by side on a shared
+# machine, and the slow corners did not finish in 45, so the record runs through a configuration
+# that adds patience to the bench's 15 minute time-out and nothing else; the drain's sizing
+# corners run first
+ELEMENT_SPREAD_PATIENCE := 6
 ELEMENT_SPREAD_ORDER := ff_cold ff_hot tt ss_hot ss_cold
 
 # motional resistance (ohm) at the nominal Cm, and motional capacitance (F) at Rm 2 kohm;

@@ -126,3 +126,26 @@ Every network tried trades the same three figures against each other. The wake a
 The signed-off network stays in benches/board.sp. The driver stage was not changed in any attempt, because the slow-corner element peak was met in attempts 1 to 3 without it and the misses were in the efficiency and the wake.
 
 The signed-off network was then run once more by `make element-spread` on commit 7335424 with uncommitted changes (among them the trigger buffer and power-down schematics). Its tables are in the document "Element spread", section "Results": wake 21 to 22 cycles at every corner and the element peak at 5.28 V (ss_hot) and 5.30 V (ss_cold) with Rm 1.6 kohm, every bound row met at 2.0 and 2.4 kohm.
+
+## Drain margin with the motional resonance 2.6 % high
+
+With Cm at 0.153 pF the motional branch carries -1457 ohm of reactance at 33 MHz, and the load at the drain moves from 241 + j112 ohm to 146 + j164 ohm at Rm 2.0 kohm and 145 + j146 ohm at Rm 2.4 kohm (linear analysis of benches/board.sp). The drain peak is then set by the steady swing, about 4.1 times VDD2 at ff_cold, with 0.2 V more where the envelope settles near cycle 16 of the 45 % burst.
+
+The transistor bursts on commit dc9a168 read 9.857 V at ff_cold with Rm 2.4 kohm (`make element-spread`, first group) and 9.998 V at ff_cold with Rm 2.0 kohm (`signoff sim build/element_spread/element_spread.toml burst --corner ff_cold --samples 0 -j 1 --at cm=1.53e-13 --at rm=2000`). Both meet the 10 V row, so the network was not changed. The lower Rm is the worse case, because its excess reactance at the drain is the larger (1.12 times the resistance against 1.0).
+
+The chain of the model bench on transistors reproduces these bursts to within 3 mV of drain peak and takes under a minute a run, against about 40 minutes for a burst, so it serves as the screen for the drain. It was run by a scratch script that is not kept in the repository, with the corner's header and cells taken from the burst runs above and the network as .param lines after benches/board.sp. With Ldc2 at 2.0 uH instead of 1.78 uH it read:
+
+| Case | Ldc2 1.78 uH | Ldc2 2.0 uH |
+|---|---|---|
+| Drain peak, ff_cold, Rm 2.0 kohm, Cm 0.153 pF, 45 % (V) | 9.998 | 9.614 |
+| Drain peak, ff_cold, Rm 2.0 kohm, nominal Cm, 45 % (V) | 8.563 | 8.182 |
+| Element amplitude, ss_hot, Rm 1.6 kohm, 45 % (V) | 5.370 | 5.227 |
+| Element amplitude, ss_hot, Rm 2.0 kohm, 45 % (V) | 6.401 | 6.237 |
+| Efficiency, ss_hot, Rm 2.0 kohm, 45 % (%) | 67.6 | 67.5 |
+| Efficiency, tt, Rm 2.0 kohm, 55 % (%) | no figure | 68.2 |
+
+The chain at tt and 1.78 uH stopped on a repeated time point in its data file and was not rerun. A larger Ldc2 is the lever if the drain row needs margin, at a cost of about 0.15 V of element amplitude at ss_hot, which deepens the miss of the element peak at Rm 1.6 kohm. It was not run as a burst, nor on en_drop, trig_stuck_high, trig_stuck_low or the drawn core's bench, which all read Ldc2.
+
+## Run time of the burst
+
+On commit dc9a168 a burst took 39 to 43 minutes of wall time at tt, ff_hot and ff_cold, about 34 minutes of one core, with three runs side by side on a shared machine. Both slow-corner runs of the first group were stopped by the 45 minute time-out of patience 3. The bench's own time-out is 15 minutes. make element-spread now runs its bursts with patience 6.
