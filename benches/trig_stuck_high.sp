@@ -10,10 +10,12 @@
 
 * EN 1 ns after rising edge 2, so pulses 1 to 16 pass on rising edges 4 to 19,
 * and rising edge 20 never falls
-* first burst: EN falls 1.5 periods after the stop, before the watchdog can trip
+* first burst: EN falls where the falling edge of rising edge 20 would have come,
+* half a period into the long phase and short of the watchdog's earliest trip
+* at 0.62 period, so the clamp is the one of EN low
 * second burst: EN stays high, so the watchdog ends the burst, and the run
-* goes on 1.3 us past the latest timeout for the supply current
-.param ton1={tstart + 2*tcycle + 1n} toff1={tstart + 21.5*tcycle} trel1={tstart + 24*tcycle}
+* goes on 1.3 us past the latest re-clamp for the supply current
+.param ton1={tstart + 2*tcycle + 1n} toff1={tstart + 20.5*tcycle} trel1={tstart + 24*tcycle}
 .param ton2={tsecond + 2*tcycle + 1n}
 
 * supplies, ramped with EN low
@@ -46,8 +48,8 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 .control
 set num_threads=1
 save v(trig) v(en) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(vsupl) i(vsup1) i(vsup2)
-* tsecond + 25 periods + 1.3 us is 3.06 us
-tran 50p 3.06u 0 50p
+* tsecond + 21 periods + 1.3 us is 2.94 us
+tran 50p 2.94u 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata trig_stuck_high.dat v(trig) v(en) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(vsupl) i(vsup1) i(vsup2)

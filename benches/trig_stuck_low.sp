@@ -9,7 +9,7 @@
 
 * EN 1 ns after rising edge 2, so pulses 1 to 16 pass on rising edges 4 to 19;
 * TRIG stays low after falling edge 19 and EN stays high, so the watchdog ends
-* the burst, and the run goes on 1.3 us past the latest timeout for the supply current
+* the burst, and the run goes on 1.3 us past the latest re-clamp for the supply current
 .param ton={tstart + 2*tcycle + 1n}
 
 * supplies, ramped with EN low
@@ -38,8 +38,8 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 .control
 set num_threads=1
 save v(trig) v(en) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(vsupl) i(vsup1) i(vsup2)
-* tstart + 25 periods + 1.3 us is 2.21 us
-tran 50p 2.21u 0 50p
+* tstart + 21 periods + 1.3 us is 2.09 us
+tran 50p 2.09u 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata trig_stuck_low.dat v(trig) v(en) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(vsupl) i(vsup1) i(vsup2)

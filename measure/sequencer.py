@@ -31,11 +31,13 @@ WIDTH_TOLERANCE = 1e-9
 RECLAMP_BOUND = 5e-9
 CLAMP_BOUND = 5e-9
 
-# a trigger that stops while EN is high is re-clamped by the watchdog 2 to 5
-# periods after its last rising edge. It stays stopped for STOP_CYCLES, longer
-# than the latest re-clamp, and may then run on with EN high.
-TIMEOUT_EARLIEST = 60e-9
-TIMEOUT_LATEST = 152e-9
+# the watchdog trips on a phase of 0.62 to 0.75 period, high or low, and PD
+# follows within 2.5 ns, so the re-clamp is read from the last TRIG edge of
+# either kind. The earliest bound is the longest ordinary phase (55 % duty and
+# one point of trim shift). A stopped trigger misses STOP_CYCLES rising edges, a
+# long phase or a missing rising edge one, and TRIG may then run on with EN high.
+TIMEOUT_EARLIEST = 17e-9
+TIMEOUT_LATEST = 0.75 * PERIOD + 2.5e-9
 STOP_CYCLES = 5
 RESUME_CYCLES = 3
 
@@ -59,6 +61,7 @@ class Burst:
     phase: str = "rise"
     stop: str = ""
     after: int = 0
+    missing: int = STOP_CYCLES
     resume: bool = False
 
     @property
@@ -85,6 +88,8 @@ CASES = (
     Case("stuck_low", (Burst(32, stop="low", after=6),)),
     Case("timeout_again", (Burst(3, stop="low", after=1, resume=True), Burst(3))),
     Case("timeout_n63", (Burst(63, stop="high", after=2),)),
+    Case("long_high", (Burst(8, stop="high", after=3, missing=1, resume=True), Burst(8))),
+    Case("missing_rise", (Burst(8, stop="low", after=3, missing=1, resume=True), Burst(8))),
 )
 
 
@@ -105,7 +110,7 @@ def schedule(cases=CASES):
             offset = 0.5 if burst.phase == "fall" else 0.0
             enable = START + (edge + offset) * PERIOD + EN_DELAY
             if burst.stop:
-                cycles = 1 + burst.after + STOP_CYCLES + (RESUME_CYCLES if burst.resume else 1)
+                cycles = 1 + burst.after + burst.missing + (RESUME_CYCLES if burst.resume else 1)
                 disable = START + (edge + cycles) * PERIOD + EN_DELAY
             elif burst.cut:
                 # a quarter period into the pulse that EN cuts
@@ -125,9 +130,10 @@ def schedule(cases=CASES):
 
 def trigger_edges(planned, stop):
     """Rising and falling edges of TRIG, in seconds, on the grid of rising edge j at
-    START + j*PERIOD and 50 % duty. A trigger that stops loses STOP_CYCLES rising and
-    falling edges after the rise of its last passed pulse, high from that rise or low
-    from the fall that ends the pulse."""
+    START + j*PERIOD and 50 % duty. A trigger that stops loses as many rising and
+    falling edges as the burst has missing after the rise of its last passed pulse,
+    high from that rise or low from the fall that ends the pulse. One missing edge of
+    each kind makes a high phase of 1.5 periods, or a missing rising edge."""
     count = int(round((stop - START) / PERIOD))
     rising = set(range(count))
     falling = set(range(count))
@@ -137,9 +143,9 @@ def trigger_edges(planned, stop):
             continue
         last = int(round((item.enable - EN_DELAY - START) / PERIOD - (0.5 if burst.phase == "fall" else 0.0)))
         final = last + 1 + burst.after
-        rising -= set(range(final + 1, final + 1 + STOP_CYCLES))
+        rising -= set(range(final + 1, final + 1 + burst.missing))
         held = final if burst.stop == "high" else final + 1
-        falling -= set(range(held, held + STOP_CYCLES))
+        falling -= set(range(held, held + burst.missing))
     rises = START + PERIOD * np.array(sorted(rising), dtype=float)
     falls = START + PERIOD * (np.array(sorted(falling), dtype=float) + 0.5)
     return rises, falls
@@ -307,7 +313,10 @@ def check_burst(wave, item, window_end, levels):
         if not opening < releases[0] < first:
             fail(f"PD falls at {releases[0]:.4e} s, outside {opening:.4e} to {first:.4e} s")
         if burst.stop:
-            reference, earliest, bound = trig_rises[last + 1 + burst.after], TIMEOUT_EARLIEST, TIMEOUT_LATEST
+            reference = trig_rises[last + 1 + burst.after]
+            if burst.stop == "low":
+                reference = trig_falls[trig_falls > reference][0]
+            earliest, bound = TIMEOUT_EARLIEST, TIMEOUT_LATEST
         elif burst.cut:
             reference, earliest, bound = disable, 0.0, CLAMP_BOUND
         else:

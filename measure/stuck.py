@@ -25,8 +25,10 @@ COLUMNS = (
 
 SUPPLY_CURRENTS = ("i(vsupl)", "i(vsup1)", "i(vsup2)")
 
-# EN that falls this soon after TRIG stops ends the burst before the watchdog can
-RECLAMP_LEAST = 60e-9
+# the watchdog may trip once a phase passes 0.62 period, so EN that falls later
+# no longer reads the clamp order of EN low
+PERIOD = 1 / 33e6
+TRIP_EARLIEST = 0.62 * PERIOD
 
 # supply current of the clamped macro, EN still high
 SUPPLY_DELAY = 1e-6
@@ -73,10 +75,11 @@ def stuck_case(wave, enable, disable, end):
 
     # EN falling before the watchdog's clamp: the clamp order of EN low
     if disable < end and (clamp is None or disable < clamp):
-        if disable - stopped >= RECLAMP_LEAST:
+        if disable - stopped >= TRIP_EARLIEST:
             raise MeasureError(
                 f"burst at {enable:.9g} s: EN falls {1e9 * (disable - stopped):.4g} ns after "
-                f"TRIG stops with PD still low, too late to precede the watchdog"
+                f"TRIG stops with PD still low, past the watchdog's earliest trip at "
+                f"{1e9 * TRIP_EARLIEST:.4g} ns"
             )
         return f"stuck_{case}_en", through_clamp(wave, f"stuck_{case}_en", enable, end)
 

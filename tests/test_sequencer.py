@@ -31,27 +31,27 @@ def clean(tmp_path_factory):
 def test_ideal_sequence_passes(clean):
     failures, reclamps, timeouts = clean
     assert failures == []
-    assert len(reclamps) == 9
+    assert len(reclamps) == 11
     assert max(reclamps) == pytest.approx(cases.PD_DELAY, abs=0.05e-9)
-    assert timeouts == pytest.approx([cases.TIMEOUT] * 4, abs=0.05e-9)
+    assert timeouts == pytest.approx([cases.TIMEOUT] * 6, abs=0.05e-9)
 
 
 def test_extra_pulse_counts_in_every_burst(tmp_path):
     failures, _, _ = measured(tmp_path, extra_pulse=1)
     missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
     assert missed == {"n1", "n2", "en_after_fall", "n32", "n63", "en_drop", "en_again",
-                      "stuck_high", "stuck_low", "timeout_again", "timeout_n63"}
+                      "stuck_high", "stuck_low", "timeout_again", "timeout_n63", "long_high", "missing_rise"}
     assert any(failure.startswith("n32: D2 pulses in 33 cycles") for failure in failures)
 
 
 def test_reclamp_on_rising_edge_fails(tmp_path):
     failures, reclamps, _ = measured(tmp_path, clamp_on_rise=True)
     late = [failure for failure in failures if "PD rises" in failure]
-    assert len(late) == 8
+    assert len(late) == 10
     assert max(reclamps) == pytest.approx(0.5 * sequencer.PERIOD + cases.PD_DELAY, abs=0.05e-9)
 
 
-@pytest.mark.parametrize("step", [0.1e-9, -0.1e-9])
+@pytest.mark.parametrize("step", [0.05e-9, -0.05e-9])
 def test_latest_reclamp_in_either_order(tmp_path, step):
     failures, reclamps, _ = measured(tmp_path, delay_step=step)
     assert failures == []
@@ -75,27 +75,30 @@ def test_element_swing_without_pulses_fails(tmp_path):
     assert "element swings" in next(failure for failure in failures if failure.startswith("n0:"))
 
 
-@pytest.mark.parametrize("timeout", [55e-9, 160e-9])
+TIMED_OUT = ["stuck_high", "stuck_low", "timeout_again", "timeout_n63", "long_high", "missing_rise"]
+
+
+@pytest.mark.parametrize("timeout", [16e-9, 26e-9])
 def test_timeout_outside_its_window_fails(tmp_path, timeout):
     failures, _, timeouts = measured(tmp_path, timeout=timeout)
     missed = [failure.split(":")[0] for failure in failures]
-    assert missed == ["stuck_high", "stuck_low", "timeout_again", "timeout_n63"]
+    assert missed == TIMED_OUT
     assert all("PD rises" in failure for failure in failures)
-    assert timeouts == pytest.approx([timeout] * 4, abs=0.05e-9)
+    assert timeouts == pytest.approx([timeout] * 6, abs=0.05e-9)
 
 
-def test_timeout_at_half_the_window_passes(tmp_path):
-    # the bound reads from the last rising edge, so stopping low must not lose half a period
-    failures, _, timeouts = measured(tmp_path, timeout=62e-9)
+def test_low_stop_is_timed_from_its_falling_edge(tmp_path):
+    # read from the rising edge instead, 17.5 ns would be 32.7 ns and fail
+    failures, _, timeouts = measured(tmp_path, timeout=17.5e-9)
     assert failures == []
-    assert min(timeouts) == pytest.approx(62e-9, abs=0.05e-9)
+    assert timeouts == pytest.approx([17.5e-9] * 6, abs=0.05e-9)
 
 
-@pytest.mark.parametrize("step", [10e-9, -10e-9])
+@pytest.mark.parametrize("step", [0.7e-9, -0.7e-9])
 def test_timeout_range_in_either_order(tmp_path, step):
-    failures, _, timeouts = measured(tmp_path, timeout=100e-9, timeout_step=step)
+    failures, _, timeouts = measured(tmp_path, timeout=21e-9, timeout_step=step)
     assert failures == []
-    wanted = [100e-9 + step * position for position in range(4)]
+    wanted = [21e-9 + step * position for position in range(6)]
     assert timeouts == pytest.approx(wanted, abs=0.05e-9)
     assert min(timeouts) == pytest.approx(min(wanted), abs=0.05e-9)
     assert max(timeouts) == pytest.approx(max(wanted), abs=0.05e-9)
@@ -104,7 +107,15 @@ def test_timeout_range_in_either_order(tmp_path, step):
 def test_pulse_after_timeout_fails(tmp_path):
     failures, _, _ = measured(tmp_path, pulse_after_timeout=True)
     missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
-    assert missed == {"stuck_high", "stuck_low", "timeout_again", "timeout_n63"}
+    assert missed == set(TIMED_OUT)
+
+
+def test_partial_burst_after_timeout_fails(tmp_path):
+    failures, _, _ = measured(tmp_path, remaining_after_timeout=True)
+    missed = [failure for failure in failures if "G1 passes" in failure]
+    assert [failure.split(":")[0] for failure in missed] == ["timeout_again", "long_high", "missing_rise"]
+    assert "G1 passes 5 pulses" in missed[1]
+    assert "expected 8" in missed[1]
 
 
 def test_trigger_stops_high_and_low():
@@ -119,6 +130,17 @@ def test_trigger_stops_high_and_low():
     final = rises[rises < low.enable][-1] + (1 + low.burst.after) * period
     assert falls[falls > final][0] - final == pytest.approx(0.5 * period)
     assert rises[rises > final][0] - final == pytest.approx((sequencer.STOP_CYCLES + 1) * period)
+    # one long high phase, and one missing rising edge, each followed by TRIG running
+    long_high = next(item for item in planned if item.case == "long_high")
+    missing = next(item for item in planned if item.case == "missing_rise")
+    held = rises[rises < long_high.enable][-1] + (1 + long_high.burst.after) * period
+    assert falls[falls > held][0] - held == pytest.approx(1.5 * period)
+    assert rises[rises > held][0] - held == pytest.approx(2 * period)
+    final = rises[rises < missing.enable][-1] + (1 + missing.burst.after) * period
+    low = falls[falls > final][0]
+    assert low - final == pytest.approx(0.5 * period)
+    assert rises[rises > final][0] - low == pytest.approx(1.5 * period)
+    assert rises[(rises > final) & (rises < missing.disable)].size == sequencer.RESUME_CYCLES
     # a running trigger elsewhere, with edges that alternate
     merged = sorted([(edge, 1) for edge in rises] + [(edge, 0) for edge in falls])
     assert all(first[1] != second[1] for first, second in zip(merged, merged[1:]))

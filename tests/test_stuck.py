@@ -66,19 +66,17 @@ def test_run_too_short_for_the_supply_window_fails(tmp_path):
         figures_of(write(tmp_path, ("low",), tail=0.8e-6))
 
 
-def test_en_falling_late_fails(tmp_path):
-    columns = cases.waveforms(("en", "high"))
-    time = columns["time"]
-    # EN, and the clamp with it, three periods later in the first burst, TRIG still high
-    held = (time >= 20 * cases.PERIOD) & (time < 25 * cases.PERIOD)
-    columns["v(trig)"] = np.where(held, cases.VDDL, columns["v(trig)"])
-    late = (time > 21 * cases.PERIOD) & (time < 24.5 * cases.PERIOD)
-    columns["v(en)"] = np.where(late, cases.VDDL, columns["v(en)"])
-    later = (time > 21 * cases.PERIOD) & (time < 24.6 * cases.PERIOD)
-    columns["v(xdut.pd)"] = np.where(later, 0.0, columns["v(xdut.pd)"])
-    path = synthetic.write_table(tmp_path / "trig_stuck.dat", columns)
-    with pytest.raises(MeasureError, match="too late"):
-        figures_of(path)
+@pytest.mark.parametrize("cycles", [20.55, 20.6])
+def test_en_falling_short_of_the_trip_reads_the_en_clamp(tmp_path, cycles):
+    figures = figures_of(write(tmp_path, ("en", "high"), en_fall_cycles=cycles))
+    check_clamp(figures, "stuck_high_en", cases.EN_CASE)
+
+
+@pytest.mark.parametrize("cycles", [20.64, 20.9])
+def test_en_falling_past_the_earliest_trip_fails(tmp_path, cycles):
+    # TRIG stops at 20 periods, so EN at 20.64 is 0.64 period into the long phase
+    with pytest.raises(MeasureError, match="earliest trip"):
+        figures_of(write(tmp_path, ("en", "high"), en_fall_cycles=cycles))
 
 
 def test_missing_file_fails(tmp_path):

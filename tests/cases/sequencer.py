@@ -10,7 +10,7 @@ PD_DELAY = 1.5e-9
 DRAIN_PEAK = 7.0
 RELEASE_PEAK = 2.8
 ELEMENT_PEAK = 7.0
-TIMEOUT = 97e-9
+TIMEOUT = 22.4e-9
 
 
 def logic(time, rises, falls, high):
@@ -26,7 +26,7 @@ def logic(time, rises, falls, high):
 
 
 def ideal(planned, stop, extra_pulse=0, clamp_on_rise=False, runt=False, element_swing=False, delay_step=0.0,
-          timeout=TIMEOUT, timeout_step=0.0, pulse_after_timeout=False):
+          timeout=TIMEOUT, timeout_step=0.0, pulse_after_timeout=False, remaining_after_timeout=False):
     """Waveforms of a sequencer that does what the bench expects, with optional slips."""
     time = np.arange(0.0, stop, STEP)
     trig_rises, trig_falls = sequencer.trigger_edges(planned, stop)
@@ -46,9 +46,15 @@ def ideal(planned, stop, extra_pulse=0, clamp_on_rise=False, runt=False, element
         passed = item.burst.passed
         if passed and extra_pulse:
             passed += extra_pulse
+        previous = planned[position - 1] if position else None
+        if remaining_after_timeout and previous and previous.case == item.case and previous.burst.stop:
+            passed -= previous.burst.passed
         tripped = None
         if item.burst.stop:
-            tripped = trig_rises[last + 1 + item.burst.after] + timeout + timeout_step * timeouts
+            stopped = trig_rises[last + 1 + item.burst.after]
+            if item.burst.stop == "low":
+                stopped = fall_after(stopped)
+            tripped = stopped + timeout + timeout_step * timeouts
             timeouts += 1
         indices = list(range(last + 2, last + 2 + passed))
         if tripped is not None and pulse_after_timeout:

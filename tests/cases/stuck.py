@@ -11,8 +11,11 @@ TAIL = 1.4e-6
 
 # unequal figures, so that a figure read from the wrong burst or with a wrong sign is wrong
 EN_CASE = dict(d1_peak=4.1, d2_peak=6.6, lx1_min=-0.15, lx2_min=-0.35)
-WATCHDOG_HIGH = dict(d1_peak=5.2, d2_peak=7.1, lx1_min=-0.29, lx2_min=-0.06, reclamp_ns=100.0, supply_ua=0.4)
-WATCHDOG_LOW = dict(d1_peak=4.6, d2_peak=8.4, lx1_min=-0.25, lx2_min=-0.38, reclamp_ns=70.0, supply_ua=0.07)
+WATCHDOG_HIGH = dict(d1_peak=5.2, d2_peak=7.1, lx1_min=-0.29, lx2_min=-0.06, reclamp_ns=22.6, supply_ua=0.4)
+WATCHDOG_LOW = dict(d1_peak=4.6, d2_peak=8.4, lx1_min=-0.25, lx2_min=-0.38, reclamp_ns=21.1, supply_ua=0.07)
+
+# EN falls where the long phase would have ended, as in the deck
+EN_FALL_CYCLES = 20.5
 
 
 def square(time, start, cycles):
@@ -24,7 +27,7 @@ def bump(time, at, width=2e-9):
     return np.exp(-(((time - at) / width) ** 2))
 
 
-def burst(time, start, kind, figures):
+def burst(time, start, kind, figures, en_fall_cycles=EN_FALL_CYCLES):
     """TRIG runs 20 cycles from start, EN rises 1 ns after rising edge 2 and PD falls with it."""
     enable = start + 2 * PERIOD + 1e-9
     if kind == "low":
@@ -36,7 +39,7 @@ def burst(time, start, kind, figures):
         trig = square(time, start, 20) | ((time >= stopped) & (time < release))
 
     if kind == "en":
-        disable = start + 21.5 * PERIOD
+        disable = start + en_fall_cycles * PERIOD
         clamp = disable + 2.5e-9
     else:
         disable = np.inf
@@ -56,7 +59,7 @@ def burst(time, start, kind, figures):
     return dict(trig=trig, en=en, pd=pd, d1=d1, d2=d2, lx1=lx1, lx2=lx2, current=current)
 
 
-def waveforms(kinds, tail=TAIL):
+def waveforms(kinds, tail=TAIL, en_fall_cycles=EN_FALL_CYCLES):
     """Bursts in the order given, each 28 periods long, and a watchdog burst followed by a tail for the supply window."""
     starts = []
     stop = 0.0
@@ -70,7 +73,7 @@ def waveforms(kinds, tail=TAIL):
     for start, kind in zip(starts, kinds):
         figures = {"en": EN_CASE, "high": WATCHDOG_HIGH, "low": WATCHDOG_LOW}[kind]
         window = time >= start
-        for name, values in burst(time, start, kind, figures).items():
+        for name, values in burst(time, start, kind, figures, en_fall_cycles).items():
             merged[name] = np.where(window, values, merged[name])
 
     current = merged.pop("current")
