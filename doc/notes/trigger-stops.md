@@ -1,0 +1,86 @@
+# Trigger stops and long trigger phases
+
+The watchdog compares every phase of TRIGD, high and low, with the previous trigger period and trips when a phase passes 0.62 to 0.75 of that period. PD must then be high within 2.5 ns. TIMEOUT stays latched until EN falls, so no pulse passes after a trip until EN falls and rises again, and the next burst is a full one. Three benches drive the whole macro through these events: trig_stuck_high and trig_stuck_low on transistors, and the sequencer bench with the chain model around the sequencer.
+
+## Stuck-trigger benches
+
+Both decks run TRIG at 33 MHz and 50 % duty from 50 ohm. EN rises 1 ns after rising edge 2, so pulses 1 to 16 pass on rising edges 4 to 19 of a burst of 32.
+
+| Deck | Burst | TRIG | EN | Rows |
+|---|---|---|---|---|
+| trig_stuck_high | first | stays high from rising edge 20, falls 3.5 periods after EN | falls 0.5 period after rising edge 20 | stuck_high_en_gate, _drain, _lx1, _lx2 |
+| trig_stuck_high | second | stays high from rising edge 20 | stays high | stuck_high_gate, _drain, _lx1, _lx2, _reclamp, _supply |
+| trig_stuck_low | only | stays low from falling edge 19 | stays high | stuck_low_gate, _drain, _lx1, _lx2, _reclamp, _supply, and stuck_low_reclamp_mismatch |
+
+In the first burst EN falls where the ordinary falling edge would have come. This is short of the earliest trip at 0.62 period (18.8 ns), so the burst reads the clamp order of EN low with TRIG still high. measure.stuck fails a burst in which EN falls 0.62 period or more after the last TRIG edge while PD is still low, because the watchdog may then have made the clamp. D1, D2, LX1 and LX2 are read over the whole burst, through the clamp, up to the next EN edge. The supply current is the sum of the mean of each supply over 0.25 us, starting 1 us after PD rises.
+
+The re-clamp delay is read from the last TRIG edge of either kind to PD at half of VDD2. Its least value of 17 ns guards the longest ordinary phase, which is 16.7 ns for a high phase at 55 % duty and one point more with the trim's duty shift. Its largest value of 25.2 ns is the latest trip at 0.75 period plus the 2.5 ns allowed from the trip to PD high.
+
+## Sequencer bench cases
+
+The sequencer bench keeps its stuck cases and its timeout_again case, and adds two faults inside a running burst of 8. Each is followed by three periods of TRIG with EN high, EN low for three periods and a second burst of 8.
+
+| Case | TRIG | Checked |
+|---|---|---|
+| stuck_high, timeout_n63 | stops high in pulse 6 (pulse 2 for N = 63) for 5 periods | 6 (2) pulses, timeout re-clamp, no pulse after the stop |
+| stuck_low | stops low after pulse 6 for 5 periods | the same |
+| timeout_again | stops low after pulse 1, runs 3 periods, EN falls and rises | 1 pulse, timeout re-clamp, then a full burst of 3 |
+| long_high | pulse 3 is high for 1.5 periods, then TRIG runs on | 3 pulses, timeout re-clamp, no pulse until EN falls and rises, then a full burst of 8 |
+| missing_rise | the rising edge after pulse 3 is missing (low for 1.5 periods), then TRIG runs on | the same |
+
+The timeout re-clamp must come 17 to 25.2 ns after the last TRIG edge, as in the stuck-trigger rows. A trigger that stops low is timed from its falling edge, where the watchdog starts to measure the low phase. The pulse that TRIG holds high ends at the re-clamp and is exempt from the width check.
+
+## Results
+
+The stuck-trigger figures come from `signoff sim signoff/yanpuls.toml trig_stuck_high --corner CORNER --samples 0 -j 1` and the same for trig_stuck_low, on the tree of commit 6607ea7 with the bench time-outs of the commit that adds this note. The output core is extracted and the other cells are schematics.
+
+| Figure | stuck high, tt | stuck high, ff_cold | stuck low, tt | stuck low, ff_cold |
+|---|---|---|---|---|
+| EN first: D1 peak (V) | 4.391 | 4.602 | n/a | n/a |
+| EN first: D2 peak (V) | 7.179 | 8.445 | n/a | n/a |
+| EN first: LX1 least (V) | -0.190 | -0.240 | n/a | n/a |
+| EN first: LX2 least (V) | -0.045 | -0.067 | n/a | n/a |
+| watchdog: D1 peak (V) | 4.392 | 4.603 | 4.391 | |
+| watchdog: D2 peak (V) | 7.263 | 8.534 | 7.179 | |
+| watchdog: LX1 least (V) | -0.191 | -0.239 | -0.191 | |
+| watchdog: LX2 least (V) | -0.044 | -0.067 | -0.103 | |
+| last TRIG edge to PD high (ns) | 23.35 | 23.29 | 23.32 | |
+| supply current 1 us after the re-clamp (uA) | 0.00198 | 0.00205 | 0.00195 | |
+| wall time of the run (s) | 1673 | 1314 | 833 | |
+
+The D1 and D2 peaks over the whole burst are those of the first pulses after wake. The trig_stuck_high waveforms were also read after each clamp:
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| EN first: stop to EN falling (ns) | 15.15 | 15.15 |
+| EN first: EN falling to PD high (ns) | 2.80 | 2.23 |
+| EN first: D1 peak after EN falls (V) | 0.48 | 0.10 |
+| EN first: D2 peak after EN falls (V) | 0.98 | 0.87 |
+| watchdog: D1 peak after the stop (V) | 2.30 | 2.22 |
+| watchdog: D2 peak after the stop (V) | 7.02 | 8.26 |
+
+Mismatch samples (row stuck_low_reclamp_mismatch) were not run.
+
+## Run time
+
+Every run here shared the machine with other simulations (a load of 8 to 18 on 8 cores), so its time is a guide only. At tt, trig_stuck_high ran past the former time-out of 15 minutes, and both stuck benches now have 40 minutes. The trig_stuck_low run at tt used 13.5 minutes of CPU for 2.09 us, about 6.5 minutes a microsecond.
+
+The sequencer bench (`signoff sim signoff/yanpuls.toml sequencer --corner tt --samples 0 -j 1`, tree of commit 6607ea7) did not finish. The chain run of 9.18 us was stopped by the time-out after 25 minutes, and again after 60 minutes, each time with ngspice at nearly a whole core. Its figures are therefore missing, and the new cases have been checked only on the synthetic waveforms of the bench's tests. Before the watchdog compared phases, the same bench ran 7.6 us in 688 s of CPU. The two new cases add 1.58 us, so most of the increase comes from each time step, and the time-out of 60 minutes is not known to be enough.
+
+## EN falling just after a TRIG falling edge
+
+`signoff sim signoff/yanpuls.toml burst_en_falling --corner ss_cold --samples 0 -j 1` (tree of commit 6607ea7) stopped at the bench's time-out of 15 minutes and gave no figure. RESULT_EN_TT
+
+## TRIG running in power-down
+
+`signoff sim signoff/yanpuls.toml standby_trig --corner ss_hot --samples 0 -j 1` and the same at ff_hot (tree of commit 6607ea7) both stopped at the bench's time-out of 10 minutes (610 s and 606 s of wall time) and gave no standby_trig_ua.
+
+## Design failures
+
+### EN-first burst after the watchdog's trip
+
+The first burst of trig_stuck_high let EN fall 1.5 periods after TRIG stopped, which was ahead of a watchdog that waited 2 to 5 periods. The watchdog now trips at 0.62 to 0.75 period, so the trip comes first in that burst and it would read a second watchdog re-clamp in place of the clamp order of EN low (measure.stuck then fails on two bursts of the kind stuck_high). EN now falls 0.5 period after the stop, and measure.stuck fails any burst in which EN falls 0.62 period or more after the last TRIG edge with PD still low.
+
+### Timeout re-clamp read from the wrong edge
+
+The sequencer bench read a timeout re-clamp from the last rising edge of TRIG, where the former RC timer started, also for a trigger that stops low. The phase watchdog measures a low phase from its falling edge, so a stop low read from the rising edge would come half a period late against the 25.2 ns bound. The bench now reads a stop low from its falling edge, and a test fails a re-clamp read from the rising edge.
