@@ -40,13 +40,13 @@ The stuck-trigger figures come from `signoff sim signoff/yanpuls.toml trig_stuck
 | EN first: D2 peak (V) | 7.179 | 8.445 | n/a | n/a |
 | EN first: LX1 least (V) | -0.190 | -0.240 | n/a | n/a |
 | EN first: LX2 least (V) | -0.045 | -0.067 | n/a | n/a |
-| watchdog: D1 peak (V) | 4.392 | 4.603 | 4.391 | |
-| watchdog: D2 peak (V) | 7.263 | 8.534 | 7.179 | |
-| watchdog: LX1 least (V) | -0.191 | -0.239 | -0.191 | |
-| watchdog: LX2 least (V) | -0.044 | -0.067 | -0.103 | |
-| last TRIG edge to PD high (ns) | 23.35 | 23.29 | 23.32 | |
-| supply current 1 us after the re-clamp (uA) | 0.00198 | 0.00205 | 0.00195 | |
-| wall time of the run (s) | 1673 | 1314 | 833 | |
+| watchdog: D1 peak (V) | 4.392 | 4.603 | 4.391 | 4.602 |
+| watchdog: D2 peak (V) | 7.263 | 8.534 | 7.179 | 8.445 |
+| watchdog: LX1 least (V) | -0.191 | -0.239 | -0.191 | -0.239 |
+| watchdog: LX2 least (V) | -0.044 | -0.067 | -0.103 | -0.108 |
+| last TRIG edge to PD high (ns) | 23.35 | 23.29 | 23.32 | 23.19 |
+| supply current 1 us after the re-clamp (uA) | 0.00198 | 0.00205 | 0.00195 | 0.00192 |
+| wall time of the run (s) | 1673 | 1314 | 833 | 764 |
 
 The D1 and D2 peaks over the whole burst are those of the first pulses after wake. The trig_stuck_high waveforms were also read after each clamp:
 
@@ -69,7 +69,7 @@ The sequencer bench (`signoff sim signoff/yanpuls.toml sequencer --corner tt --s
 
 ## EN falling just after a TRIG falling edge
 
-`signoff sim signoff/yanpuls.toml burst_en_falling --corner ss_cold --samples 0 -j 1` (tree of commit 6607ea7) stopped at the bench's time-out of 15 minutes and gave no figure. RESULT_EN_TT
+`signoff sim signoff/yanpuls.toml burst_en_falling --corner tt --samples 0 -j 1` and the same at ss_cold (tree of commit 6607ea7) both stopped at the bench's time-out of 15 minutes (906 s and 904 s of wall time), so no wake cycles or other figures were obtained. The deck runs 3.43 us, and at the rate of the trig_stuck_low run it needs about 22 minutes of CPU, so the burst bench of the locked rows, which shares the deck and the time-out, is at the same risk.
 
 ## TRIG running in power-down
 
