@@ -36,4 +36,4 @@ burst-tt: netlists sequencer layout
 	python3 -m measure.plot build/signoff/yanpuls.sim.burst/spec/burst/tt/burst.dat doc/burst_tt.png
 
 burst-en-falling: netlists sequencer layout
-	signoff sim signoff/yanpuls.toml burst_en_falling --corner tt --samples 0
+	signoff sim signoff/records.toml burst_en_falling --corner tt --samples 0

@@ -281,3 +281,68 @@ Two findings came from runs outside CI on the signed-off tree of commit 1654098 
      - medium-low
      - The model without transistors is not built. Every delay in it must be made of elements that the simulator integrates (an RC stage with a smooth threshold), and a project row must compare the model's G1 and PD delays with the transistors'.
      - The model bench at every corner, when the faster model is built.
+
+Fourth review
+-------------
+
+Four findings came from runs outside CI on a clean clone of commit d11a429 (the stuck-trigger deck edited with EN high throughout, the standby deck with TRIG running, the burst with the element's Cm moved), a reading of the plan's new parts (trigger faults, the TRIG gate, the element's resonance, the drawn macro) added five, and runs of extra trigger pulses added finding 32. Figures of this round come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 23
+     - One long TRIG high phase with EN high overstressed the output stage: 1.5 periods took D1 to 8.06 V and D2 to 13.6 V at ff_cold, and 1.0 period took D1 to 5.96 V. The watchdog waited for 2 to 5 periods without a rising edge.
+     - high
+     - The watchdog compares every phase, high and low, with the previous period on matched capacitors and trips at 0.62 to 0.75 of it (doc/notes/watchdog.md).
+     - Rows watchdog_trip_high and watchdog_trip_low at every corner, and under mismatch at ff_cold. The trig_faults bench (signoff/records.toml, ``make trig-faults``) drives the long phases through the macro; it is too long for CI and stands in signoff/pending with the figures it has.
+   * - 24
+     - One missing rising edge (low for 1.5 periods, pulses resuming) left M2 on from D1 while Ldc2 charged, and the resumed pulse took D2 to 10.78 V at ff_cold.
+     - high
+     - The same watchdog on the low phase.
+     - Row watchdog_trip_low. trig_faults pattern 10 at ff_cold on the earlier watchdog sizing: tripped, D1 3.52 V, D2 5.59 V. The sequencer bench's missing_rise case.
+   * - 25
+     - TRIG running in power-down drew 27.9 uA at ff_hot, 28 times the standby row.
+     - medium
+     - xschem/trig_delay.sch passes TRIG only while EN is high and TIMEOUT low, through a latch that is transparent while TRIG is low, so a pulse that has begun ends on its own falling edge.
+     - Row standby_trig at every corner. The trig_delay block bench.
+   * - 26
+     - With Cm at 0.153 pF (motional resonance 2.6 % high) the drain read 10.0002 V at ff_cold.
+     - medium
+     - No change: on the present tree the case reads 9.998 V, within the limit by 1.7 mV. A screen of the model chain puts the drain at 9.61 V with Ldc2 at 2.0 uH, at a cost of about 0.15 V of element peak at ss_hot, which would deepen the Rm 1.6 kohm miss (doc/notes/element-spread.md).
+     - ``make element-spread``, the Cm cases (doc/element-spread.md). The record did not complete on this tree, because a burst now takes about 34 minutes of one core.
+   * - 27
+     - A high phase that ends just after the trip was released before PD was high, which opens M1 with M4 off. D1 reaches 5.5 V after about 27.4 ns of high phase at ff_cold.
+     - high
+     - The trip comes at 0.66 of the period at ff_cold (20.1 ns at 33 MHz) and PD follows it by about 2.2 ns, so PD is high well before 27.4 ns.
+     - trig_faults patterns 7 to 9, which end 0.5, 1.5 and 2.5 ns after each corner's trip. On the earlier watchdog sizing (trip 21.1 ns at ff_cold) pattern 7 kept D1 at 2.30 V but took D2 to 10.13 V, over its limit; it stands in signoff/pending.
+   * - 28
+     - An RC timer cannot hold the trip window at the crossings, because res_high_po and MIM move an RC product 1.65 times between low and high passives at one temperature.
+     - high
+     - The trip is a ratio of two resistor lengths on matched capacitors. Two design failures were found at the crossings and mended: comparator outputs that never reached a logic level, and a charge step from the floating feed nodes (doc/notes/watchdog.md).
+     - The watchdog bench at every corner, 8 mismatch samples at ff_cold and ss_cold, and the six crossings (doc/notes/watchdog.md).
+   * - 29
+     - The TRIG gate kept passing TRIG after a trip, so every cell behind it toggled with EN still high.
+     - medium
+     - The gate closes on TIMEOUT as well as on EN.
+     - The trig_delay block bench (closed_timeout_v, closed_running_ua). trig_faults prints the supply current 1 us after each trip with TRIG running: 0.0021 uA at ff_cold and 0.0019 uA at tt in the runs made.
+   * - 30
+     - Rm 2.4 kohm with Cm 0.153 pF could be worse than Cm 0.153 pF alone.
+     - medium
+     - It is not: on the present tree it reads 9.857 V at ff_cold against 9.998 V at Rm 2.0 kohm, because the reactance at the drain is 1.12 times its resistance at 2.0 kohm and 1.0 at 2.4 kohm.
+     - ``make element-spread``, the combined case.
+   * - 31
+     - The drawn top cannot be compared with the assembly, because the assembly holds ideal wire-load capacitors and leaves the sequencer to each deck.
+     - medium
+     - Not built. The cells that the lock lists as drawn (trig_delay, trig_buffer, driver_stage, power_down, watchdog) are schematics and stand in signoff/pending.
+     - LVS of the drawn top and each leaf's own configuration, when they are drawn.
+   * - 32
+     - An extra TRIG pulse in a low phase overstressed the output stage: 6 ns at 0.2 period after a falling edge took D1 to 6.36 V and D2 to 11.77 V at ff_cold.
+     - high
+     - A rising edge passes to G1 only once the arm comparator reads 0.35 to 0.44 of the period since the last passed pulse fell (ARM into the trigger buffer). An earlier edge is dropped and the burst goes on.
+     - Rows watchdog_arm_earliest and watchdog_arm_latest at every corner and under mismatch at ff_cold. trig_faults patterns 14 and 15 at ff_cold on the earlier sizing: dropped, burst going on, D2 8.43 V. Pattern 16 (6 ns at 0.35 period) runs past the next ordinary edge, so its early edge is dropped and the 0.65-period high phase that follows trips the watchdog.

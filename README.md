@@ -3,12 +3,12 @@
 Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT array, one per element. A two-stage Class E chain drives a 33 MHz burst into the element from supplies of at most 2.4 V. The macro powers down between bursts, with both choke feeds cut and the output gate and drain clamped, and wakes within ten trigger cycles of the enable edge. A watchdog clamps it when the trigger stops while EN is high.
 
 ```
- TRIG ──┬──────────────► trig_buffer ──G1──► driver_stage ──D1──► output_core ──D2──┬─ Ldc2 ─ LX2
-        │   FIRE, PD ──►(gate, hold, taper)  M1, Cp1, R1    │      M2, Cp2, clamps   │
- EN ────┤                                   Ldc1 ─ LX1 ────┘          ▲             └─ L0 C0 ─ L-match ─ element
- NB[5:0]┴─► sequencer ──WAKE──► power_down ──PD (VDD2 level)──────────┘
-              ▲    └──WAKE──► watchdog ◄── TRIG, EN      level shifter, headers HP1 (VDD1→LX1), HP2 (VDD2→LX2)
-              └─────TIMEOUT───┘
+ TRIG ─► trig_delay ─TRIGD─┬─────────► trig_buffer ──G1──► driver_stage ──D1──► output_core ──D2──┬─ Ldc2 ─ LX2
+         (EN, TIMEOUT gate) │  FIRE, ARM, PD ─►(gate, hold, taper)  M1, Cp1, R1  │    M2, Cp2, clamps  │
+ EN ────────────────────────┤                                Ldc1 ─ LX1 ───────┘          ▲          └─ L0 C0 ─ L-match ─ element
+ NB[5:0] ─► sequencer ◄─────┤ ──WAKE──► power_down ──PD (VDD2 level)───────────────────────┘
+              ▲      └─WAKE─► watchdog ◄─ TRIGD, EN     level shifter, headers HP1 (VDD1→LX1), HP2 (VDD2→LX2)
+              └──TIMEOUT─────┘   └─ARM─► trig_buffer
 ```
 
 ## Results
@@ -66,7 +66,7 @@ The core bench row comes from signoff/output_core.toml, which drives the drawn c
 
 Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.21 ns misses its stretch goal, which gates nothing. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails standby, R1 placed from the 0.35 um resistor fails gate_peak, and a burst that closes one trigger period late fails sequencer_bench.
 
-A trigger that stops while EN is high is ended by the watchdog, an RC timer on VDDL that each rising edge of TRIG empties. After 2 to 5 periods without an edge it latches TIMEOUT, which clears the sequencer like EN low until EN falls (doc/notes/watchdog.md). Every re-clamp turns the D1 clamp on before M1 can open on more than its running current: the trigger buffer holds a pulse that is high when FIRE falls until it reads PD high, and a pulse longer than an ordinary trigger pulse until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp instead of flying D1 (doc/notes/clamp-order.md). The LX clamps are sized and timed for the stuck currents, up to 24.5 mA in Ldc1 and 46.8 mA in Ldc2 (doc/notes/lx-clamps.md). The benches trig_stuck_high and trig_stuck_low stop TRIG high or low after pulse 16 and read D1, D2, LX1 and LX2 over the whole burst through both clamps, the time from the last TRIG edge to PD high, and the supply current 1 us after the re-clamp with EN still high. The rows named "TRIG stuck" above are theirs, and the datasheet describes them.
+TRIG enters through a gate (xschem/trig_delay.sch) that passes it only while EN is high and TIMEOUT low, through a latch that is transparent while TRIG is low, so a pulse that has begun ends on its own falling edge and a trigger shared with other elements toggles nothing in power-down. The watchdog compares every TRIG phase, high and low, with the previous period held on matched capacitors, and latches TIMEOUT when a phase passes 0.62 to 0.75 of it, which clears the sequencer like EN low until EN falls. The same capacitors arm the trigger buffer: a rising edge passes only once about 0.37 to 0.42 of the period has passed since the last passed pulse fell, so an extra or early edge is dropped and the burst goes on. An RC timer stays as the backstop for a trigger that stops before a period is held (doc/notes/watchdog.md). Every re-clamp turns the D1 clamp on before M1 can open on more than its running current: the trigger buffer holds a pulse that is high when FIRE falls until it reads PD high, and a pulse longer than an ordinary trigger pulse until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp instead of flying D1 (doc/notes/clamp-order.md). The LX clamps are sized and timed for the stuck currents, up to 24.5 mA in Ldc1 and 46.8 mA in Ldc2 (doc/notes/lx-clamps.md). The benches trig_stuck_high and trig_stuck_low stop TRIG high or low after pulse 16 and read D1, D2, LX1 and LX2 over the whole burst through both clamps, the time from the last TRIG edge to PD high, and the supply current 1 us after the re-clamp with EN still high. The rows named "TRIG stuck" above are theirs, and the datasheet describes them.
 
 The element amplitude is half the peak-to-peak voltage of each trigger cycle, so a DC offset on the element does not count. In the first cycles of a burst the element amplitude overshoots to about 1.5 times its steady value (11.1 V at tt and 12.5 V at ff_cold, read from the burst waveforms of the sign-off run on commit fa3eb7f, and tabulated for the present run in the datasheet's start-up section), because the motional branch of the element builds its current over about 145 ns. The envelope then swings back to about 0.93 of steady around cycle 19 and settles. With the series resonator at 2.8 uH that swing-back fell to 0.897 of steady at the crossing ff_cold_rc_high, where wake read 19 cycles. The resonator is now 4.0 uH with 6.73 pF at the same excess reactance, which damps the swing-back at a cost of about 4 % of element amplitude and 2 points of efficiency (doc/notes/wake-undershoot.md).
 
@@ -96,7 +96,7 @@ The crossings ran on commit 6505a4b, and the core bench at the crossings again o
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS in .ci/run on a clean clone of commit d050d8c, and signoff/pending lists what is still open: the two misses of the element spread, which no configuration runs. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS in .ci/run on a clean clone of commit d050d8c, and signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the trigger-fault rows that run outside CI, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. The generated tables above predate the TRIG gate and the watchdog that watches every phase; their figures for the present tree are in the last sign-off run (build/signoff/yanpuls). .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 
@@ -116,9 +116,13 @@ The model's records at tt (efficiency against load, the spectrum of a 32-pulse b
 
     make model-load model-spectrum model-cp2-split
 
-The burst at the five corners with the element's Rm at 1.6, 2.0 and 2.4 kohm, three simulations at once, with its table in build/element_spread/table.md; it fails while a row is missed:
+The burst at the five corners with the element's Rm at 1.6, 2.0 and 2.4 kohm and Cm at 0.153 and 0.169 pF, three simulations at once, with its table in build/element_spread/table.md; it fails while a row is missed:
 
     make element-spread
+
+Every malformed TRIG pattern at every corner (signoff/records.toml, outside CI, about 17 core-hours), with its runs in build/trig_faults:
+
+    make trig-faults
 
 The tables of the datasheet and of this README, from the last `signoff run` of both configurations, and the wake-up envelope of doc/wake_tt.png:
 
@@ -137,7 +141,7 @@ doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf cells: trig_buffer, driver_stage, output_core, power_down, watchdog |
+| xschem/ | leaf cells: trig_delay, trig_buffer, driver_stage, output_core, power_down, watchdog |
 | layout/ | the Magic script that draws output_core, and the renderer of its picture |
 | spice/ | the assembly yanpuls, the sequencer's d_cosim wrapper and the wrapper of its routed netlist |
 | rtl/ | the burst sequencer in SystemVerilog |
@@ -146,9 +150,9 @@ doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed
 | benches/ | ngspice decks, the off-chip network and the sequencer bench's deck |
 | measure/ | the measurements, the sequencer and flow benches and the datasheet tables, a Python package |
 | tests/ | tests of the measurements, the model and the sequencer, and the planted faults |
-| signoff/ | sign-off configurations (the pulser, the drawn core, the crossings), the locked limits and the pending list |
+| signoff/ | sign-off configurations (the pulser, the drawn core, the crossings, the trigger faults), the locked limits and the pending list |
 | doc/ | datasheet, model reference, design review, design notes, crossing and mismatch records |
-| mk/ | make rules of the sequencer and its flow, the layout, the model, the datasheet and the crossings |
+| mk/ | make rules of the sequencer and its flow, the layout, the model, the datasheet, the crossings, the element spread and the trigger faults |
 
 ## Pins
 
@@ -165,4 +169,4 @@ doc/burst_tt.png is generated by `make burst-tt` (measure/plot.py) and committed
 | D1 | inout | up to 5.5 V | driver drain and output-switch gate |
 | D2 | inout | up to 10 V | output-switch drain |
 
-TRIG must run from the EN edge until one cycle after the N-th pulse, and EN must be low while VDDL ramps. Power-down is EN low with TRIG held low. A trigger that stops high or low while EN is high is clamped by the watchdog 60 to 152 ns after its last edge, and nothing fires until EN falls and rises again.
+TRIG must run from the EN edge until one cycle after the N-th pulse, and EN must be low while VDDL ramps. TRIG may keep running in power-down. A trigger phase longer than 0.62 to 0.75 of the previous period while EN is high is clamped by the watchdog, and nothing fires until EN falls and rises again. An extra rising edge up to 0.35 period after a passed pulse falls is dropped.

@@ -21,7 +21,7 @@ doc/output_core.png is drawn by `make layout-png` from the layout of `make layou
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| TRIG | in | VDDL | 33 MHz trigger, clock of the sequencer, watched by the watchdog |
+| TRIG | in | VDDL | 33 MHz trigger, clock of the sequencer, gated by EN and watched by the watchdog |
 | EN | in | VDDL | burst enable, asynchronous, low is power-down and sequencer reset |
 | NB[5:0] | in | VDDL | burst length N, static, 0 fires nothing and never wakes |
 | VDDL | supply | 1.62 to 1.98 V | trigger buffer, level shifter input, sequencer |
@@ -53,7 +53,7 @@ The highest simulated values are in the electrical characteristics below.
 | VDD1 | 1.2 | 1.3 | 1.4 | V |
 | VDD2 | 2.0 | 2.2 | 2.4 | V |
 | Temperature | 0 | 27 | 70 | C |
-| TRIG frequency | | 33 | | MHz |
+| TRIG frequency | 30 | 33 | 36 | MHz |
 | TRIG duty | 45 | | 55 | % |
 | NB | 1 | 32 | 63 | pulses |
 
@@ -70,9 +70,11 @@ The macro is characterized with the off-chip network below, which is part of eve
 
 ### Input rules
 
-- TRIG must run at 45 to 55 % duty from the EN rising edge until one cycle after the N-th fired pulse. A trigger that stops high or low while EN is high is clamped by the watchdog 2 to 5 periods after its last edge, and the macro then fires nothing until EN falls and rises again (see Stuck trigger).
+- TRIG must run at 45 to 55 % duty from the EN rising edge until one cycle after the N-th fired pulse. Every phase, high and low, is compared with the previous period. A phase longer than 0.62 to 0.75 of it while EN is high trips the watchdog, and the macro then fires nothing until EN falls and rises again (see Trigger faults).
+- A rising edge passes only once 0.35 to 0.44 of the period has passed since the last passed pulse fell. An earlier edge is dropped and the burst goes on.
+- Each phase is compared with the previous period, so by analysis (not simulated) a period may lengthen by up to about 10 % from one cycle to the next (0.62 over 0.56) and shorten by only about 2 % at 55 % duty (a low phase of 0.45 against an arm of up to 0.44 of the previous period). The watchdog block holds its windows at 30 and 36 MHz at ss_cold and ff_hot, the corners of the latest and the earliest arming.
 - EN must be low while VDDL ramps, so that PD holds the macro clamped while the supplies come up.
-- Power-down is EN low with TRIG held low. With TRIG running in power-down the sequencer's flops draw current that no testbench has measured.
+- TRIG may keep running in power-down. The TRIG input is closed while EN is low, so nothing behind it toggles.
 - NB[5:0] must be static while EN is high.
 - EN low clamps the macro at once and resets the sequencer, also in the middle of a burst.
 
@@ -202,18 +204,41 @@ Standby is the current from all supplies, averaged over the last microsecond of 
 
 Both figures include the sequencer's own cells. In these two testbenches the sequencer is the flow's routed netlist, written as SPICE of the kit cells, so its leakage on VDDL enters both figures. The highest standby current, 0.013 uA at ff_hot, is about 1 % of the specification's 1 uA.
 
-## Stuck trigger
+## Trigger faults
 
-The sequencer is clocked by TRIG, so a trigger that stops while EN is high would hold the macro awake: M1 on and up to 24.5 mA from VDD1 with TRIG stuck high, or D1 at VDD1 with M2 half on and up to 46.8 mA from VDD2 with TRIG stuck low (ff_cold, EN falling 16 periods after the stop, commit de5665e). The watchdog ends both. It is an RC timer on VDDL that each rising edge of TRIG empties and that runs only while WAKE is high. When no rising edge comes for 2 to 5 trigger periods, a Schmitt trigger on the timer sets a latch, and the latched TIMEOUT clears the sequencer like EN low. WAKE falls, PD rises, and the chain is clamped in the order described under Operation. TIMEOUT stays latched until EN falls, so a trigger that resumes fires nothing until EN falls and rises again, and the burst after that is a full burst of N. In power-down the timer's feed is off and its capacitor is held at VSS, so the watchdog draws no current.
+The sequencer is clocked by TRIG, so a trigger that stops while EN is high would hold the macro awake, and a single malformed phase can overstress the output stage: one high phase of 1.5 periods took D1 to 8.06 V and D2 to 13.6 V at ff_cold before the watchdog below, and an extra pulse of 6 ns 0.2 period after a falling edge took D2 to 11.77 V. The watchdog compares every TRIG phase, high and low, with the previous period held on matched capacitors. When a phase passes 0.62 to 0.75 of that period it latches TIMEOUT, which clears the sequencer like EN low and closes the TRIG input. WAKE falls, PD rises, and the chain is clamped in the order described under Operation. TIMEOUT stays latched until EN falls, so a trigger that resumes fires nothing until EN falls and rises again, and the burst after that is a full burst of N. The same capacitors arm the trigger buffer, so a rising edge earlier than 0.35 to 0.44 of the period after the last passed pulse fell is dropped and the burst goes on. An RC timer of 77 to 143 ns stays as the backstop for a trigger that stops before a whole period has been measured. In power-down the watchdog draws only leakage.
 
 | Watchdog figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Last TRIG rising edge to TIMEOUT (ns) | 104.8 | 142.5 | 139.6 | 78.2 | 76.9 |
-| Timer peak with TRIG running (V) | 0.47 | 0.34 | 0.33 | 0.64 | 0.66 |
+| High phase at the trip, fraction of the period | 0.671 | 0.696 | 0.693 | 0.661 | 0.664 |
+| Low phase at the trip, fraction of the period | 0.666 | 0.694 | 0.687 | 0.659 | 0.662 |
+| High phase at the trip at 33 MHz (ns) | 20.33 | 21.09 | 20.99 | 20.03 | 20.12 |
+| Earliest arming, fraction of the period | 0.384 | 0.410 | 0.403 | 0.362 | 0.373 |
+| Latest arming, fraction of the period | 0.391 | 0.417 | 0.410 | 0.378 | 0.382 |
+| Backstop, last rising edge to TIMEOUT (ns) | 104.9 | 142.7 | 139.8 | 78.3 | 76.9 |
 
-These come from the watchdog's block testbench (benches/watchdog.sp, TRIG and EN from 50 ohm, WAKE through the sequencer's output cell), `signoff sim signoff/yanpuls.toml watchdog --corner CORNER --samples 0` on commit 7335424. The Schmitt trigger's rising threshold is 0.65 to 0.69 of VDDL, so a running trigger leaves the timer at half the threshold or less.
+These come from the watchdog's block testbench (benches/watchdog.sp), `signoff sim signoff/yanpuls.toml watchdog --corner CORNER --samples 0` on the tree of the commit that adds this table. Over 8 mismatch samples the trip fractions stay within 0.642 to 0.732 at ff_cold and ss_cold. The arming does not hold its window under mismatch at every corner: the latest arming reads 0.4435 in the samples at ss_cold, and is listed in signoff/pending. At the six crossings the trip fractions are 0.648 to 0.705 and the arming 0.362 to 0.423 (doc/notes/watchdog.md).
 
-The stuck-trigger testbenches run the whole macro from power-down. trig_stuck_high stops TRIG high after pulse 16 of a burst of 32 twice: in the first burst EN falls 1.5 periods after the stop, before the watchdog can trip, and in the second EN stays high and the watchdog ends the burst. trig_stuck_low stops TRIG low after pulse 16 and leaves EN high. D1, D2, LX1 and LX2 are read over the whole burst, through both clamps, until the next EN edge or the end of the run. The re-clamp time runs from the last TRIG edge (the rising edge for a trigger stuck high, the falling edge for one stuck low) to PD at VDD2/2, and the supply current is the sum of the three supplies' currents, each averaged over 0.25 us from 1 us after PD rises with EN still high and taken as a magnitude. The rows are in the electrical characteristics, and the re-clamp time under mismatch is under Timing.
+The stuck-trigger testbenches run the whole macro from power-down. trig_stuck_high stops TRIG high after pulse 16 of a burst of 32 twice: in the first burst EN falls half a period after the stop, before the watchdog can trip, and in the second EN stays high and the watchdog ends the burst. trig_stuck_low stops TRIG low after pulse 16 and leaves EN high. D1, D2, LX1 and LX2 are read over the whole burst, through both clamps, until the next EN edge or the end of the run. The re-clamp time runs from the last TRIG edge of either kind to PD at VDD2/2 and must lie between 17 ns, the longest ordinary phase, and 25.2 ns, the latest trip plus 2.5 ns. The supply current is the sum of the three supplies' currents, each averaged over 0.25 us from 1 us after PD rises with EN still high. The rows are in the electrical characteristics. The note doc/notes/trigger-stops.md gives the figures of the present watchdog at tt and ff_cold, 23.2 to 23.4 ns from the last edge to PD high.
+
+### Response to malformed trigger patterns
+
+The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one malformed pattern into a running burst with EN high, through the whole macro with the sequencer in d_cosim, and reads D1, D2, LX1 and LX2 from the first pattern edge to the end, whether the watchdog tripped and how many edges were dropped, and the supply current 1 us after a trip with TRIG still running. A run that trips takes 15 to 18 minutes of one core, so the bench is not part of CI and its rows stand in signoff/pending. The runs made so far are at ff_cold and tt on the tree of commit a64a971, whose watchdog tripped at 21.1 ns at ff_cold (0.70 of the period), later than the present sizing:
+
+| Pattern | Corner | D1 peak (V) | D2 peak (V) | LX1 least (V) | LX2 least (V) | Response |
+|---|---|---|---|---|---|---|
+| one high phase of 0.7 period | ff_cold | 2.30 | 9.75 | -0.06 | 0.00 | trips |
+| one high phase of 0.7 period | tt | 2.36 | 7.80 | -0.06 | 0.00 | trips |
+| one high phase of 0.6 period | tt | 3.71 | 9.40 | 1.27 | 2.10 | passes |
+| high phase ending 0.5 ns after the trip | ff_cold | 2.30 | 10.13 | -0.06 | 0.00 | trips, D2 over its limit |
+| one missing rising edge | ff_cold | 3.52 | 5.59 | 0.00 | -0.13 | trips |
+| extra pulse of 6 ns, 0.05 period after a falling edge | ff_cold | 3.53 | 8.43 | 1.37 | 2.31 | dropped, burst goes on |
+| extra pulse of 6 ns, 0.2 period after a falling edge | ff_cold | 3.53 | 8.43 | 1.37 | 2.31 | dropped, burst goes on |
+| extra pulse of 6 ns, 0.35 period after a falling edge | ff_cold | 3.43 | 5.54 | -0.01 | -0.13 | dropped, then trips |
+
+The pulse of 6 ns at 0.35 period runs past the next ordinary rising edge, so it is an early edge followed by a high phase of 0.65 period, inside the trip window. The supply current 1 us after every trip was 0.002 uA. The run of 0.6 period at tt used a finer time step than the others. The other patterns (high phases of 0.8 to 3 periods, the later ends after the trip, extra pulses of 2 ns, a low glitch, EN falling in a long high phase and an EN glitch) and the corners ss_hot, ss_cold and ff_hot were not run.
+
+With EN low and TRIG running, the TRIG input closes before the sequencer, the watchdog and the trigger buffer, so the macro draws its standby current (row standby_trig).
 
 ## Start-up
 

@@ -20,7 +20,7 @@ G1 is now TRIG and (FIRE or (G1 and (LONG or not PDL))):
 
 PDL is read inside the trigger buffer from PD itself, by an inverter of thick-oxide devices on VDDL (M17, M18), because PD swings to VDD2. The weak pull-down puts its trip at 1.85 to 2.07 V of PD over the corners, 0.25 to 0.55 ns after PD crosses half of VDD2, when M4 is well on. With PD at VDD2 the pFET has its gate above its source, so the sense draws no static current in power-down, and with VDD2 absent PD stays low and reads as not clamped, which holds nothing that is not already high.
 
-LONG comes from a timer that charges 0.3 pF of MIM through 120 kohm of res_high_po while TRIG is high and resets it while TRIG is low. LONG rises 17.4 ns (ff_cold) to 31.9 ns (ss_hot) into a high TRIG, just beyond the 16.7 ns of a 55 % trigger pulse, where the timer reaches at most 0.87 V against a threshold near half of VDDL, and well ahead of the earliest watchdog trip (60 ns). A pulse cut early, as the sequencer bench cuts one a quarter period in, still ends at PDL. LONG need not stay low through a whole ordinary pulse, because a pulse held to its TRIG falling edge costs nothing but a few ns of M1 on behind a closed clamp. In the stuck-high case M1 is therefore held after the re-clamp, HP1 opens and the LX1 clamp closes, and Ldc1 decays through the LX1 clamp and M1 with a time constant of about 80 ns. When TRIG finally falls, M1 opens on a small current with M4 on. An ordinary pulse cut by EN still ends 3.4 to 4.0 ns after FIRE falls (block bench below), inside the sequencer bench's bound of 5 ns after EN.
+LONG comes from a timer that charges 0.3 pF of MIM through 120 kohm of res_high_po while TRIG is high and resets it while TRIG is low. LONG rises 17.4 ns (ff_cold) to 31.9 ns (ss_hot) into a high TRIG, just beyond the 16.7 ns of a 55 % trigger pulse, where the timer reaches at most 0.87 V against a threshold near half of VDDL, and before the earliest trip of the watchdog that watches every phase (0.62 period, 18.8 ns at 33 MHz) only at the fast corners. After a trip the pulse is therefore held until TRIG falls at ff_cold, which can come before PD is high, and until PDL reads high at ss_hot. A high phase that ends just after the trip has charged Ldc1 for only about 21 ns, and D1 then stayed at 2.30 V at ff_cold (trig_faults, the phase ending 0.5 ns after the trip, commit a64a971). A pulse cut early, as the sequencer bench cuts one a quarter period in, still ends at PDL. LONG need not stay low through a whole ordinary pulse, because a pulse held to its TRIG falling edge costs nothing but a few ns of M1 on behind a closed clamp. In the stuck-high case M1 is therefore held after the re-clamp, HP1 opens and the LX1 clamp closes, and Ldc1 decays through the LX1 clamp and M1 with a time constant of about 80 ns. When TRIG finally falls, M1 opens on a small current with M4 on. An ordinary pulse cut by EN still ends 3.4 to 4.0 ns after FIRE falls (block bench below), inside the sequencer bench's bound of 5 ns after EN.
 
 The trigger gate is a complex gate ahead of the existing taper, with INV1 fed back as the hold term. A G1 pulse that FIRE passes keeps the width of its TRIG pulse (16.7 ns at 55 % duty at every corner). The timer adds an inverter of 1.5 um of gate width on TRIG.
 
