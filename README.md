@@ -13,7 +13,7 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit d050d8c (2026-12-23), whose circuits, benches, model and measurements are those described here. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit d050d8c (2026-12-23). That commit predates the TRIG gate, the watchdog that watches every phase and the ARM input of the trigger buffer, so those are not in these figures, and no sign-off run of the present tree has completed. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 <!-- generated: electrical, by make datasheet-tables (measure/datasheet.py) from build/signoff/yanpuls/spec/values.csv build/signoff/output_core/spec/values.csv; edit the generator, not this region -->
 
@@ -96,7 +96,7 @@ The crossings ran on commit 6505a4b, and the core bench at the crossings again o
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS in .ci/run on a clean clone of commit d050d8c, and signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the trigger-fault rows that run outside CI, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. The generated tables above predate the TRIG gate and the watchdog that watches every phase; their figures for the present tree are in the last sign-off run (build/signoff/yanpuls). .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS in .ci/run on a clean clone of commit d050d8c, and signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the trigger-fault rows that run outside CI, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. The generated tables above predate the TRIG gate and the watchdog that watches every phase, and no sign-off run of the present tree has completed. In .ci/run on a clean clone of commit b99a93e, stopped after 52 minutes, signoff/output_core.toml ended SIGNOFF PASS, and every burst of signoff/yanpuls.toml failed its measurement on repeated time points from a 0.2 ns largest step, which commit 9b1942c takes back; that commit has not been through CI. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 
