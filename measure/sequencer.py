@@ -101,6 +101,21 @@ class Scheduled:
     disable: float
 
 
+def burst_cycles(burst):
+    """TRIG periods from the rising edge before EN to the end of the burst."""
+    if burst.stop:
+        return 1 + burst.after + burst.missing + (RESUME_CYCLES if burst.resume else 1)
+    if burst.cut:
+        return 1 + burst.cut
+    if burst.count:
+        return 1 + burst.count + TAIL_CYCLES
+    return ZERO_CYCLES
+
+
+def case_cycles(case):
+    return sum(burst_cycles(burst) + GAP_CYCLES for burst in case.bursts)
+
+
 def schedule(cases=CASES):
     """EN edges of every burst, in seconds. Rising edge j of TRIG is at START + j*PERIOD."""
     planned = []
@@ -109,23 +124,31 @@ def schedule(cases=CASES):
         for burst in case.bursts:
             offset = 0.5 if burst.phase == "fall" else 0.0
             enable = START + (edge + offset) * PERIOD + EN_DELAY
-            if burst.stop:
-                cycles = 1 + burst.after + burst.missing + (RESUME_CYCLES if burst.resume else 1)
-                disable = START + (edge + cycles) * PERIOD + EN_DELAY
-            elif burst.cut:
+            cycles = burst_cycles(burst)
+            if burst.cut:
                 # a quarter period into the pulse that EN cuts
-                disable = START + (edge + 1 + burst.cut + 0.25) * PERIOD
-                cycles = 1 + burst.cut
-            elif burst.count:
-                cycles = 1 + burst.count + TAIL_CYCLES
-                disable = START + (edge + cycles) * PERIOD + EN_DELAY
+                disable = START + (edge + cycles + 0.25) * PERIOD
             else:
-                cycles = ZERO_CYCLES
                 disable = START + (edge + cycles) * PERIOD + EN_DELAY
             planned.append(Scheduled(case.name, burst, enable, disable))
             edge += cycles + GAP_CYCLES
     stop = START + (edge + 1) * PERIOD
     return planned, stop
+
+
+def partition(cases, count):
+    """Cases in count groups of about equal length. The longest case goes first, each
+    into the group with the fewest cycles so far, and a group keeps the order of cases."""
+    totals = [0] * count
+    members = [[] for _ in range(count)]
+    for case in sorted(cases, key=case_cycles, reverse=True):
+        shortest = totals.index(min(totals))
+        members[shortest].append(case.name)
+        totals[shortest] += case_cycles(case)
+    return tuple(tuple(case for case in cases if case.name in names) for names in members)
+
+
+GROUPS = partition(CASES, 4)
 
 
 def trigger_edges(planned, stop):
@@ -166,10 +189,8 @@ def trigger_source(rises, falls):
     return "\n".join(lines) + ")\nrtrig trig_s trig_b 50"
 
 
-def stimulus(planned, stop=None):
+def stimulus(planned, stop):
     """PWL sources of TRIG, EN and NB, driven from 50 ohm. NB changes only while EN is low."""
-    if stop is None:
-        stop = schedule()[1]
     enable = [(0.0, 0)]
     bits = [[(0.0, 0)] for _ in range(6)]
     for item in planned:
@@ -415,8 +436,8 @@ def simulation_errors(text):
     return [match.group(0).strip() for match in pattern.finditer(text)]
 
 
-def run_chain(folder, header, netlist, chain, model_lines, control_lines, step):
-    planned, stop = schedule()
+def prepare_group(folder, cases, header, netlist, chain, model_lines, control_lines, step):
+    planned, stop = schedule(cases)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "assembly.spice").write_text(assembly(chain))
     (folder / "sequencer.spice").write_text(cosim_wrapper(folder))
@@ -428,15 +449,52 @@ def run_chain(folder, header, netlist, chain, model_lines, control_lines, step):
     )
     (folder / "chain.sp").write_text(deck)
     (folder / "sequencer.dat").unlink(missing_ok=True)
-    with open(folder / "chain.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return planned
+
+
+def group_error(folder, returncode):
     text = (folder / "chain.log").read_text(errors="replace")
     errors = simulation_errors(text)
-    if done.returncode or errors:
-        raise MeasureError(f"{folder}/chain.log: ngspice exit {done.returncode}: {'; '.join(errors[:2])}")
+    if returncode or errors:
+        return f"{folder}/chain.log: ngspice exit {returncode}: {'; '.join(errors[:2])}"
+    return None
+
+
+def analysis_time(folder):
+    text = (folder / "chain.log").read_text(errors="replace")
     times = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
-    wave = read_waveform(folder / "sequencer.dat", COLUMNS)
-    return wave, planned, float(times[-1]) if times else None
+    return float(times[-1]) if times else None
+
+
+def run_chain(folder, header, netlist, chain, model_lines, control_lines, step, groups=GROUPS):
+    """Every group in its own folder and ngspice process, side by side. Returns the
+    name, schedule, waveform and CPU time of each group."""
+    runs = []
+    for number, cases in enumerate(groups, 1):
+        name = f"group{number}"
+        planned = prepare_group(folder / name, cases, header, netlist, chain, model_lines, control_lines, step)
+        runs.append((name, folder / name, planned))
+
+    # a group still running when this fails or is interrupted is killed on the way out
+    processes = []
+    try:
+        for _, path, _ in runs:
+            with open(path / "chain.log", "w") as log:
+                processes.append(subprocess.Popen(["ngspice", "-b", "chain.sp"], cwd=path, stdout=log,
+                                                  stderr=subprocess.STDOUT))
+        returncodes = [process.wait() for process in processes]
+    finally:
+        for process in processes:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    errors = [group_error(path, code) for (_, path, _), code in zip(runs, returncodes)]
+    errors = [error for error in errors if error]
+    if errors:
+        raise MeasureError("; ".join(errors))
+    return [(name, planned, read_waveform(path / "sequencer.dat", COLUMNS), analysis_time(path))
+            for name, path, planned in runs]
 
 
 def reset_test(image):
@@ -482,9 +540,15 @@ def main(argv=None):
         if arguments.chain == "model":
             model_lines, control_lines = model_setup(folder, arguments.header, arguments.netlist)
         levels = read_levels(arguments.header)
-        wave, planned, cpu = run_chain(folder, arguments.header, arguments.netlist, arguments.chain,
-                                       model_lines, control_lines, arguments.step)
-        failures, reclamps, timeouts = check_run(wave, planned, levels)
+        groups = run_chain(folder, arguments.header, arguments.netlist, arguments.chain,
+                           model_lines, control_lines, arguments.step)
+        failures, reclamps, timeouts, times = [], [], [], []
+        for name, planned, wave, cpu in groups:
+            found, group_reclamps, group_timeouts = check_run(wave, planned, levels)
+            failures += [f"{name} {failure}" for failure in found]
+            reclamps += group_reclamps
+            timeouts += group_timeouts
+            times.append(cpu)
     except MeasureError as error:
         print(f"measure.sequencer: error: {error}", file=sys.stderr)
         return 1
@@ -497,8 +561,8 @@ def main(argv=None):
     if timeouts:
         print(f"timeout_reclamp_min_ns = {1e9 * min(timeouts):.4g}")
         print(f"timeout_reclamp_max_ns = {1e9 * max(timeouts):.4g}")
-    if cpu is not None:
-        print(f"chain_cpu_s = {cpu:.4g}")
+    if None not in times:
+        print(f"chain_cpu_s = {sum(times):.4g}")
     return 0
 
 

@@ -161,13 +161,90 @@ def test_drain_counts_high_phases_only():
 
 
 def test_stimulus_sets_nb_before_each_enable():
-    planned, _ = sequencer.schedule()
-    text = sequencer.stimulus(planned)
+    planned, stop = sequencer.schedule()
+    text = sequencer.stimulus(planned, stop)
     assert text.count("pwl(") == 8
     assert "rtrig trig_s trig_b 50" in text
     assert "rnb5 nb5_s nb5_b 50" in text
     n63 = next(item for item in planned if item.case == "n63")
     assert n63.disable - n63.enable == pytest.approx((1 + 63 + sequencer.TAIL_CYCLES) * sequencer.PERIOD)
+
+
+def test_groups_hold_every_case_once():
+    names = [case.name for group in sequencer.GROUPS for case in group]
+    assert sorted(names) == sorted(case.name for case in sequencer.CASES)
+    assert len(names) == len(set(names))
+    assert len(sequencer.GROUPS) == 4
+    assert sequencer.partition(sequencer.CASES, 4) == sequencer.GROUPS
+
+
+def test_groups_are_about_equally_long():
+    lengths = [sum(map(sequencer.case_cycles, group)) for group in sequencer.GROUPS]
+    assert sum(lengths) == sum(map(sequencer.case_cycles, sequencer.CASES))
+    assert max(lengths) <= 1.1 * sum(lengths) / len(lengths)
+
+
+@pytest.mark.parametrize("group", sequencer.GROUPS, ids=lambda group: group[0].name)
+def test_group_schedule_is_self_consistent(group):
+    planned, stop = sequencer.schedule(group)
+    period = sequencer.PERIOD
+    assert [item.case for item in planned] == [case.name for case in group for _ in case.bursts]
+    assert stop == pytest.approx(sequencer.START + (3 + sum(map(sequencer.case_cycles, group))) * period)
+    assert planned[0].enable > sequencer.START + period
+    for item, following in zip(planned, planned[1:] + [None]):
+        assert item.enable < item.disable
+        assert item.disable < (following.enable - period if following else stop)
+    rises, falls = sequencer.trigger_edges(planned, stop)
+    assert rises[-1] < stop and falls[-1] < stop
+    assert sequencer.stimulus(planned, stop).count("pwl(") == 8
+
+
+def test_ideal_groups_pass(tmp_path):
+    reclamps, timeouts = [], []
+    for number, group in enumerate(sequencer.GROUPS):
+        planned, stop = sequencer.schedule(group)
+        path = synthetic.write_table(tmp_path / f"group{number}.dat", cases.ideal(planned, stop))
+        wave = read_waveform(path, sequencer.COLUMNS)
+        failures, group_reclamps, group_timeouts = sequencer.check_run(wave, planned, LEVELS)
+        assert failures == []
+        reclamps += group_reclamps
+        timeouts += group_timeouts
+    assert len(reclamps) == 11
+    assert timeouts == pytest.approx([cases.TIMEOUT] * 6, abs=0.05e-9)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+echo started > started.txt
+case "$PWD" in
+  */group3) echo "Error: no convergence"; exit 1;;
+esac
+echo "Total analysis time (seconds) = 2"
+"""
+
+
+@pytest.fixture
+def fake_chain(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{sequencer.os.environ['PATH']}")
+    monkeypatch.setattr(sequencer, "assembly", lambda chain: "")
+    monkeypatch.setattr(sequencer, "cosim_wrapper", lambda folder: "")
+    return tmp_path / "run"
+
+
+def test_failed_group_fails_the_bench(fake_chain):
+    with pytest.raises(MeasureError, match="group3/chain.log: ngspice exit 1"):
+        sequencer.run_chain(fake_chain, "header.spice", "netlist.spice", "model", "", "", "0.25n")
+    for number in range(1, 5):
+        assert (fake_chain / f"group{number}" / "started.txt").is_file()
+
+
+def test_group_without_waveform_fails_the_bench(fake_chain):
+    groups = sequencer.GROUPS[:2]
+    with pytest.raises(MeasureError, match="group1/sequencer.dat: file not found"):
+        sequencer.run_chain(fake_chain, "header.spice", "netlist.spice", "model", "", "", "0.25n", groups)
 
 
 def test_missing_waveform_fails(tmp_path):

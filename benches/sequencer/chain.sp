@@ -1,4 +1,4 @@
-* yanpuls sequencer bench: the d_cosim sequencer around the chain, every case in one run
+* yanpuls sequencer bench: the d_cosim sequencer around the chain, one group of cases a run
 
 .include "${header}"
 .include "${netlist}"
@@ -23,6 +23,8 @@ set num_threads=1
 save v(trig) v(en) v(xdut.g1) v(xdut.pd) v(d2) v(elem)
 tran 50p ${stop} 0 ${step}
 rusage time
+* totalcputime prints the wall time since ngspice started, not CPU time
+rusage totalcputime
 set wr_singlescale
 set wr_vecnames
 wrdata sequencer.dat v(trig) v(en) v(xdut.g1) v(xdut.pd) v(d2) v(elem)

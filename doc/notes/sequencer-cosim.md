@@ -71,7 +71,7 @@ With EN high from time zero the simulation-only block that clears the flops does
 
 ### Self-checking bench
 
-The bench `sequencer` of signoff/yanpuls.toml runs `python3 -m measure.sequencer`. It runs both reset tests, fits the smooth-switch model of the chain at the corner of the run (`python3 -m model.characterise`), and simulates every case below in one ngspice run of benches/sequencer/chain.sp. The assembly is spice/yanpuls.spice with driver_stage and output_core replaced by driver_stage_model and output_core_model, so the trigger buffer, the power-down block, the watchdog and the pin cells stay transistors and the sequencer runs in d_cosim. TRIG runs at 33 MHz and 50 % duty from 50 ohm, except where a case stops it, and TRIG, EN and NB come from 50 ohm with 0.4 ns edges. NB changes one period before EN rises, while EN is low. EN rises 1 ns after a TRIG edge.
+The bench `sequencer` of signoff/yanpuls.toml runs `python3 -m measure.sequencer`. It runs both reset tests, fits the smooth-switch model of the chain at the corner of the run (`python3 -m model.characterise`), and simulates the cases below in four ngspice runs of benches/sequencer/chain.sp that run side by side, each in its own folder (group1 to group4) with its own schedule from the same start. The cases are dealt out longest first, each to the group with the fewest trigger periods so far, which gives groups of 71 to 78 periods against 295 for all cases in one run. A group whose ngspice run fails fails the bench, the misses name their group and case, and `chain_cpu_s` is the sum of the four CPU times. The assembly is spice/yanpuls.spice with driver_stage and output_core replaced by driver_stage_model and output_core_model, so the trigger buffer, the power-down block, the watchdog and the pin cells stay transistors and the sequencer runs in d_cosim. TRIG runs at 33 MHz and 50 % duty from 50 ohm, except where a case stops it, and TRIG, EN and NB come from 50 ohm with 0.4 ns edges. NB changes one period before EN rises, while EN is low. EN rises 1 ns after a TRIG edge.
 
 | Case | NB | EN | Checked |
 | --- | --- | --- | --- |
