@@ -38,6 +38,12 @@ CLAMP_BOUND = 5e-9
 # long phase or a missing rising edge one, and TRIG may then run on with EN high.
 TIMEOUT_EARLIEST = 17e-9
 TIMEOUT_LATEST = 0.75 * PERIOD + 2.5e-9
+
+# a trigger that stops after one passed pulse leaves no period held, so only the
+# backstop timer can trip. It restarts at each rising edge and must trip within
+# two to five periods of the last one, never inside an ordinary period.
+BACKSTOP_EARLIEST = 2 * PERIOD
+BACKSTOP_LATEST = 5 * PERIOD
 STOP_CYCLES = 5
 RESUME_CYCLES = 3
 
@@ -335,9 +341,12 @@ def check_burst(wave, item, window_end, levels):
             fail(f"PD falls at {releases[0]:.4e} s, outside {opening:.4e} to {first:.4e} s")
         if burst.stop:
             reference = trig_rises[last + 1 + burst.after]
-            if burst.stop == "low":
-                reference = trig_falls[trig_falls > reference][0]
-            earliest, bound = TIMEOUT_EARLIEST, TIMEOUT_LATEST
+            if burst.after < 2:
+                earliest, bound = BACKSTOP_EARLIEST, BACKSTOP_LATEST
+            else:
+                if burst.stop == "low":
+                    reference = trig_falls[trig_falls > reference][0]
+                earliest, bound = TIMEOUT_EARLIEST, TIMEOUT_LATEST
         elif burst.cut:
             reference, earliest, bound = disable, 0.0, CLAMP_BOUND
         else:
@@ -379,18 +388,25 @@ def offsets(indices, last):
 
 
 def check_run(wave, planned, levels):
-    """Failures, the re-clamp delays of the bursts that end normally, and those of
-    the watchdog's re-clamps, each in run order."""
+    """Failures, the re-clamp delays of the bursts that end normally, those of the
+    watchdog's phase trips and those of its backstop, each in run order."""
     failures = []
     reclamps = []
     timeouts = []
+    backstops = []
     for position, item in enumerate(planned):
         window_end = planned[position + 1].enable if position + 1 < len(planned) else wave.end
         found, reclamp = check_burst(wave, item, window_end, levels)
         failures += found
-        if reclamp is not None:
-            (timeouts if item.burst.stop else reclamps).append(reclamp)
-    return failures, reclamps, timeouts
+        if reclamp is None:
+            continue
+        if not item.burst.stop:
+            reclamps.append(reclamp)
+        elif item.burst.after < 2:
+            backstops.append(reclamp)
+        else:
+            timeouts.append(reclamp)
+    return failures, reclamps, timeouts, backstops
 
 
 def read_levels(header):
@@ -542,12 +558,13 @@ def main(argv=None):
         levels = read_levels(arguments.header)
         groups = run_chain(folder, arguments.header, arguments.netlist, arguments.chain,
                            model_lines, control_lines, arguments.step)
-        failures, reclamps, timeouts, times = [], [], [], []
+        failures, reclamps, timeouts, backstops, times = [], [], [], [], []
         for name, planned, wave, cpu in groups:
-            found, group_reclamps, group_timeouts = check_run(wave, planned, levels)
+            found, group_reclamps, group_timeouts, group_backstops = check_run(wave, planned, levels)
             failures += [f"{name} {failure}" for failure in found]
             reclamps += group_reclamps
             timeouts += group_timeouts
+            backstops += group_backstops
             times.append(cpu)
     except MeasureError as error:
         print(f"measure.sequencer: error: {error}", file=sys.stderr)
@@ -561,6 +578,8 @@ def main(argv=None):
     if timeouts:
         print(f"timeout_reclamp_min_ns = {1e9 * min(timeouts):.4g}")
         print(f"timeout_reclamp_max_ns = {1e9 * max(timeouts):.4g}")
+    if backstops:
+        print(f"backstop_reclamp_max_ns = {1e9 * max(backstops):.4g}")
     if None not in times:
         print(f"chain_cpu_s = {sum(times):.4g}")
     return 0

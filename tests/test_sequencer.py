@@ -29,15 +29,16 @@ def clean(tmp_path_factory):
 
 
 def test_ideal_sequence_passes(clean):
-    failures, reclamps, timeouts = clean
+    failures, reclamps, timeouts, backstops = clean
     assert failures == []
     assert len(reclamps) == 11
     assert max(reclamps) == pytest.approx(cases.PD_DELAY, abs=0.05e-9)
-    assert timeouts == pytest.approx([cases.TIMEOUT] * 6, abs=0.05e-9)
+    assert timeouts == pytest.approx([cases.TIMEOUT] * 5, abs=0.05e-9)
+    assert backstops == pytest.approx([cases.BACKSTOP], abs=0.05e-9)
 
 
 def test_extra_pulse_counts_in_every_burst(tmp_path):
-    failures, _, _ = measured(tmp_path, extra_pulse=1)
+    failures, _, _, _ = measured(tmp_path, extra_pulse=1)
     missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
     assert missed == {"n1", "n2", "en_after_fall", "n32", "n63", "en_drop", "en_again",
                       "stuck_high", "stuck_low", "timeout_again", "timeout_n63", "long_high", "missing_rise"}
@@ -45,7 +46,7 @@ def test_extra_pulse_counts_in_every_burst(tmp_path):
 
 
 def test_reclamp_on_rising_edge_fails(tmp_path):
-    failures, reclamps, _ = measured(tmp_path, clamp_on_rise=True)
+    failures, reclamps, _, _ = measured(tmp_path, clamp_on_rise=True)
     late = [failure for failure in failures if "PD rises" in failure]
     assert len(late) == 10
     assert max(reclamps) == pytest.approx(0.5 * sequencer.PERIOD + cases.PD_DELAY, abs=0.05e-9)
@@ -53,7 +54,7 @@ def test_reclamp_on_rising_edge_fails(tmp_path):
 
 @pytest.mark.parametrize("step", [0.05e-9, -0.05e-9])
 def test_latest_reclamp_in_either_order(tmp_path, step):
-    failures, reclamps, _ = measured(tmp_path, delay_step=step)
+    failures, reclamps, _, _ = measured(tmp_path, delay_step=step)
     assert failures == []
     planned, _ = sequencer.schedule()
     delays = [cases.PD_DELAY + step * position for position, item in enumerate(planned)
@@ -63,12 +64,12 @@ def test_latest_reclamp_in_either_order(tmp_path, step):
 
 
 def test_runt_pulse_fails(tmp_path):
-    failures, _, _ = measured(tmp_path, runt=True)
+    failures, _, _, _ = measured(tmp_path, runt=True)
     assert any("n32" in failure and "wide" in failure for failure in failures)
 
 
 def test_element_swing_without_pulses_fails(tmp_path):
-    failures, _, _ = measured(tmp_path, element_swing=True)
+    failures, _, _, _ = measured(tmp_path, element_swing=True)
     assert [failure for failure in failures if failure.startswith("n0:")] == [
         next(failure for failure in failures if failure.startswith("n0:"))
     ]
@@ -76,42 +77,53 @@ def test_element_swing_without_pulses_fails(tmp_path):
 
 
 TIMED_OUT = ["stuck_high", "stuck_low", "timeout_again", "timeout_n63", "long_high", "missing_rise"]
+PHASE_TRIPS = ["stuck_high", "stuck_low", "timeout_n63", "long_high", "missing_rise"]
 
 
 @pytest.mark.parametrize("timeout", [16e-9, 26e-9])
 def test_timeout_outside_its_window_fails(tmp_path, timeout):
-    failures, _, timeouts = measured(tmp_path, timeout=timeout)
+    failures, _, timeouts, _ = measured(tmp_path, timeout=timeout)
     missed = [failure.split(":")[0] for failure in failures]
-    assert missed == TIMED_OUT
+    assert missed == PHASE_TRIPS
     assert all("PD rises" in failure for failure in failures)
-    assert timeouts == pytest.approx([timeout] * 6, abs=0.05e-9)
+    assert timeouts == pytest.approx([timeout] * 5, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("backstop", [55e-9, 160e-9])
+def test_backstop_outside_its_window_fails(tmp_path, backstop):
+    # one passed pulse leaves no period held, so that stop is timed by the backstop
+    failures, _, timeouts, backstops = measured(tmp_path, backstop=backstop)
+    assert [failure.split(":")[0] for failure in failures] == ["timeout_again"]
+    assert "PD rises" in failures[0]
+    assert backstops == pytest.approx([backstop], abs=0.05e-9)
+    assert timeouts == pytest.approx([cases.TIMEOUT] * 5, abs=0.05e-9)
 
 
 def test_low_stop_is_timed_from_its_falling_edge(tmp_path):
     # read from the rising edge instead, 17.5 ns would be 32.7 ns and fail
-    failures, _, timeouts = measured(tmp_path, timeout=17.5e-9)
+    failures, _, timeouts, _ = measured(tmp_path, timeout=17.5e-9)
     assert failures == []
-    assert timeouts == pytest.approx([17.5e-9] * 6, abs=0.05e-9)
+    assert timeouts == pytest.approx([17.5e-9] * 5, abs=0.05e-9)
 
 
 @pytest.mark.parametrize("step", [0.7e-9, -0.7e-9])
 def test_timeout_range_in_either_order(tmp_path, step):
-    failures, _, timeouts = measured(tmp_path, timeout=21e-9, timeout_step=step)
+    failures, _, timeouts, _ = measured(tmp_path, timeout=21e-9, timeout_step=step)
     assert failures == []
-    wanted = [21e-9 + step * position for position in range(6)]
+    wanted = [21e-9 + step * position for position in range(5)]
     assert timeouts == pytest.approx(wanted, abs=0.05e-9)
     assert min(timeouts) == pytest.approx(min(wanted), abs=0.05e-9)
     assert max(timeouts) == pytest.approx(max(wanted), abs=0.05e-9)
 
 
 def test_pulse_after_timeout_fails(tmp_path):
-    failures, _, _ = measured(tmp_path, pulse_after_timeout=True)
+    failures, _, _, _ = measured(tmp_path, pulse_after_timeout=True)
     missed = {failure.split(":")[0] for failure in failures if "G1 passes" in failure}
     assert missed == set(TIMED_OUT)
 
 
 def test_partial_burst_after_timeout_fails(tmp_path):
-    failures, _, _ = measured(tmp_path, remaining_after_timeout=True)
+    failures, _, _, _ = measured(tmp_path, remaining_after_timeout=True)
     missed = [failure for failure in failures if "G1 passes" in failure]
     assert [failure.split(":")[0] for failure in missed] == ["timeout_again", "long_high", "missing_rise"]
     assert "G1 passes 5 pulses" in missed[1]
@@ -200,17 +212,19 @@ def test_group_schedule_is_self_consistent(group):
 
 
 def test_ideal_groups_pass(tmp_path):
-    reclamps, timeouts = [], []
+    reclamps, timeouts, backstops = [], [], []
     for number, group in enumerate(sequencer.GROUPS):
         planned, stop = sequencer.schedule(group)
         path = synthetic.write_table(tmp_path / f"group{number}.dat", cases.ideal(planned, stop))
         wave = read_waveform(path, sequencer.COLUMNS)
-        failures, group_reclamps, group_timeouts = sequencer.check_run(wave, planned, LEVELS)
+        failures, group_reclamps, group_timeouts, group_backstops = sequencer.check_run(wave, planned, LEVELS)
         assert failures == []
         reclamps += group_reclamps
         timeouts += group_timeouts
+        backstops += group_backstops
     assert len(reclamps) == 11
-    assert timeouts == pytest.approx([cases.TIMEOUT] * 6, abs=0.05e-9)
+    assert timeouts == pytest.approx([cases.TIMEOUT] * 5, abs=0.05e-9)
+    assert backstops == pytest.approx([cases.BACKSTOP], abs=0.05e-9)
 
 
 FAKE_NGSPICE = """#!/bin/sh

@@ -11,6 +11,7 @@ DRAIN_PEAK = 7.0
 RELEASE_PEAK = 2.8
 ELEMENT_PEAK = 7.0
 TIMEOUT = 22.4e-9
+BACKSTOP = 107.6e-9
 
 
 def logic(time, rises, falls, high):
@@ -26,7 +27,8 @@ def logic(time, rises, falls, high):
 
 
 def ideal(planned, stop, extra_pulse=0, clamp_on_rise=False, runt=False, element_swing=False, delay_step=0.0,
-          timeout=TIMEOUT, timeout_step=0.0, pulse_after_timeout=False, remaining_after_timeout=False):
+          timeout=TIMEOUT, timeout_step=0.0, pulse_after_timeout=False, remaining_after_timeout=False,
+          backstop=BACKSTOP):
     """Waveforms of a sequencer that does what the bench expects, with optional slips."""
     time = np.arange(0.0, stop, STEP)
     trig_rises, trig_falls = sequencer.trigger_edges(planned, stop)
@@ -52,10 +54,13 @@ def ideal(planned, stop, extra_pulse=0, clamp_on_rise=False, runt=False, element
         tripped = None
         if item.burst.stop:
             stopped = trig_rises[last + 1 + item.burst.after]
-            if item.burst.stop == "low":
-                stopped = fall_after(stopped)
-            tripped = stopped + timeout + timeout_step * timeouts
-            timeouts += 1
+            if item.burst.after < 2:
+                tripped = stopped + backstop
+            else:
+                if item.burst.stop == "low":
+                    stopped = fall_after(stopped)
+                tripped = stopped + timeout + timeout_step * timeouts
+                timeouts += 1
         indices = list(range(last + 2, last + 2 + passed))
         if tripped is not None and pulse_after_timeout:
             indices.append(int(np.flatnonzero(trig_rises > tripped)[0]))
