@@ -99,7 +99,7 @@ The common checks of a burst run from its EN edge to the next case's EN edge:
 | Backstop re-clamp | where TRIG stops after a single passed pulse, so that no period is held, PD rises once, 2 to 5 periods after the last TRIG rising edge, and no G1 pulse passes after it |
 | Clamp held | D2 stays below VDD2/2 from one period after the re-clamp |
 
-The re-clamp bound is a sixth of a period, because M2 turns on at that falling edge and the clamp must close while M2 holds the drain near 0 V. A trigger that stops low is timed from its falling edge, where the watchdog starts to measure the low phase. The cases long_high (pulse 3 high for 1.5 periods) and missing_rise (the rising edge after pulse 3 missing) are described in the note on trigger stops. The figures below predate the watchdog that watches every phase. The first run of the four groups at tt (about 7 minutes of wall time and 1530 s of CPU) found timeout_again re-clamping 107.6 ns after its last rising edge: with one passed pulse only the backstop can trip, so that case is now held to the backstop's window, and `backstop_reclamp_max_ns` prints its delay. Each failed check counts once in `failures`, and the bench prints the misses on standard error. `reclamp_delay_ns` is the largest re-clamp delay of the bursts that end normally, and `timeout_reclamp_min_ns` and `timeout_reclamp_max_ns` bound the timeout re-clamps.
+The re-clamp bound is a sixth of a period, because M2 turns on at that falling edge and the clamp must close while M2 holds the drain near 0 V. A trigger that stops low is timed from its falling edge, where the watchdog starts to measure the low phase. The cases long_high (pulse 3 high for 1.5 periods) and missing_rise (the rising edge after pulse 3 missing) are described in the note on trigger stops. The figures below predate the watchdog that watches every phase. The first run of the four groups at tt (about 7 minutes of wall time and 1530 s of CPU) found timeout_again re-clamping 107.6 ns after its last rising edge: with one passed pulse only the backstop can trip, so that case is now held to the backstop's window, and `backstop_reclamp_max_ns` prints its delay. With that window the bench at tt read no failures, a largest re-clamp of 2.99 ns, timeout re-clamps of 22.57 to 23.13 ns and the backstop re-clamp at 107.7 ns (`signoff sim signoff/yanpuls.toml sequencer --corner tt --samples 0`, with KLU selected in the chain for that run only). Each failed check counts once in `failures`, and the bench prints the misses on standard error. `reclamp_delay_ns` is the largest re-clamp delay of the bursts that end normally, and `timeout_reclamp_min_ns` and `timeout_reclamp_max_ns` bound the timeout re-clamps.
 
 Results at tt (`signoff sim signoff/yanpuls.toml sequencer --corner tt --samples 0 -j 1`, figures of the model and of the schematics around it):
 
