@@ -123,11 +123,17 @@ def read_waveform(path, names):
         raise MeasureError(f"{path}: no time column requested")
     time = columns.pop("time")
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        row = int(np.flatnonzero(steps <= 0)[0]) + 1
+    if np.any(steps < 0):
+        row = int(np.flatnonzero(steps < 0)[0]) + 1
         raise MeasureError(
-            f"{path}:{row + 2}: time {time[row]:.9g} does not increase"
+            f"{path}:{row + 2}: time {time[row]:.9g} goes back"
         )
+
+    # ngspice can accept several points at a breakpoint that print alike;
+    # the last of them stands for that instant
+    keep = np.append(steps > 0, True)
+    time = time[keep]
+    columns = {name: values[keep] for name, values in columns.items()}
     return Waveform(time, columns, str(path))
 
 

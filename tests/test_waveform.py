@@ -55,8 +55,7 @@ def test_branch_name_alias(tmp_path):
         (HEADER + ROWS[0] + " 1e-9 1.0 2e-6 5\n" + ROWS[2], "4 fields"),
         (HEADER + ROWS[0] + " 1e-9 1.O 2e-6\n" + ROWS[2], "non-numeric"),
         (HEADER + ROWS[0] + " 1e-9 nan 2e-6\n" + ROWS[2], "nan"),
-        (HEADER + ROWS[0] + ROWS[2] + ROWS[1], "does not increase"),
-        (HEADER + ROWS[0] + ROWS[0], "does not increase"),
+        (HEADER + ROWS[0] + ROWS[2] + ROWS[1], "goes back"),
         (HEADER + ROWS[0] + "\n" + ROWS[1], "0 fields"),
         (HEADER.replace("v(a)", "v(b)") + "".join(ROWS), r"column v\(a\) not found"),
     ],
@@ -65,6 +64,14 @@ def test_bad_files_fail(tmp_path, text, message):
     path = write(tmp_path, text)
     with pytest.raises(MeasureError, match=message):
         read_waveform(path, NAMES)
+
+
+def test_repeated_time_keeps_the_last_row(tmp_path):
+    repeated = " 1.000000000e-09  1.500000000e+00  2.000000000e-06\n"
+    path = write(tmp_path, HEADER + ROWS[0] + ROWS[1] + repeated + ROWS[2])
+    wave = read_waveform(path, NAMES)
+    assert len(wave.time) == 3
+    assert wave["v(a)"][1] == 1.5
 
 
 def test_missing_file_fails(tmp_path):
