@@ -42,8 +42,6 @@ rnb3 nb3_b 0 50
 rnb4 nb4_b 0 50
 rnb5 nb5_b 0 50
 
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 save v(d1) v(d2) v(elem)

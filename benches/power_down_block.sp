@@ -44,8 +44,6 @@ Iextra2 LOAD2B 0 PWL(0 0 {t_step} 0 {t_step+1n} {i_extra*burst})
 Bripple1 LX1 0 I={(time > t_wake + 15n && time < t_stop) ? burst*1.64*vdd1/(2*pi*f_rf*5u)*sin(2*pi*f_rf*(time - t_wake)) : 0}
 Bripple2 LX2 0 I={(time > t_wake + 15n && time < t_stop) ? burst*1.64*vdd2/(2*pi*f_rf*2.1u)*sin(2*pi*f_rf*(time - t_wake)) : 0}
 
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 option method=gear noinit

@@ -32,8 +32,6 @@ rnb5 nb5_b 0 50
 
 xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 * each TRIG edge rings the 16 GHz pin networks of the supplies, which the trapezoidal

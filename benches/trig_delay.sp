@@ -90,8 +90,6 @@ cg1 g1 0 0.6p
 .meas tran closed_running_i avg i(vsupl) from={tidle} to={tend}
 .meas tran closed_running_ua param='-closed_running_i * 1e6'
 
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 save v(trig) v(trigd) i(vsupl)

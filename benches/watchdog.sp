@@ -47,8 +47,6 @@ cwire_arm arm 0 10f
 
 xdut trigd en wake timeout arm vddl 0 watchdog
 
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 save v(trigd) v(en) v(wake) v(timeout) v(arm) v(vddl) i(vsupl)
