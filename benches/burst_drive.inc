@@ -39,8 +39,6 @@ rnb5 nb5_b nb_high 50
 
 xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 save v(trig) v(en) v(xdut.g1) v(d1) v(d2) v(lx1) v(lx2) v(elem) v(vddl) v(vdd1) v(vdd2)

@@ -27,9 +27,6 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 
 * the run stops ${periods} periods after the pattern, or at a trip; after a trip it
 * resumes for ${tail} s with TRIG still running, for the supply current
-
-* klu: the same solution as the default solver in about a third less time
-.option klu
 .control
 set num_threads=1
 save v(trig) v(en) v(xdut.g1) v(xdut.timeout) v(d1) v(d2) v(lx1) v(lx2) v(vddl) i(vsupl) i(vsup1) i(vsup2)

@@ -84,7 +84,7 @@ The trip moves little over the corners and crossings, because the period and the
 
 In the macro the block's 92 transistors and 26 kit cells, about seven times the RC timer's device count, make every transistor run of the pulser slower: a burst at tt took 1411 s of one core against 509 s with the RC timer in its place, the TRIG gate present in both (`signoff sim signoff/yanpuls.toml burst --corner tt --samples 0`, same tree, run side by side). The element, drain and gate peaks agreed within 0.001 V, and the supply power rose from 21.92 to 22.35 mW, the ramp resistors' current. Replacing the five ramp resistors by ideal resistors did not change the block bench's run time (85 s against 92 s), so the cost lies in the devices and their switching, not in the kit's voltage-dependent resistor model. A largest time step of 0.2 ns in the burst, en_drop and stuck-trigger decks, tried to win back time, made ngspice write time points that print alike at ten digits (2.3621212126e-06 twice in the burst at tt, CI run on a clean clone of commit b99a93e), which the waveform reader refuses, so every burst of that run failed its measurement. Those decks keep their step of 50 ps. The same repeated points came at 50 ps with KLU, four rows at 2.1969697 us where the second burst starts (burst at ss_hot and three mismatch samples at ss_cold, CI run on a clean clone of commit ce617c8, stopped before its end), so the waveform reader now keeps the last row of a repeated time and fails only on time that goes back.
 
-Where the time goes was read on the first 0.6 us of the burst deck at tt, five runs of the tree of commit 232e5a2 side by side, each with one part of the block taken out and its outputs held by sources (scratch copies, not kept). The whole macro took 191 s, 173 s without the comparators and their second stages, 165 s without the ramps and their switches, 164 s without the backstop, and 104 s without the 26 kit cells, against 54 s with the block replaced by two resistors (another set of five runs side by side, where the whole macro took 166 s). The kit cells' 176 transistors are therefore the largest part of the block's cost, and own logic with fewer devices is the next step to make the long benches cheaper. Two runs side by side of the same 0.6 us with and without `.option klu` took 176 s and 256 s, with 87517 and 87491 iterations, so the burst, en_drop, stuck-trigger and trigger-fault decks select KLU. The standby, standby_trig and powerup decks, which carry the routed sequencer's kit cells through a long power-down, keep the default solver: with KLU the standby run at tt passed its 20 minute time-out in the CI run of commit ce617c8, and took over 10 minutes against 380 s without it in two runs side by side. The block benches keep the default solver too. The stuck-low deck at tt took about 7.3 minutes with KLU and 9.3 without, side by side, with D2 at 7.1792 and 7.1793 V and the re-clamp at 23.092 and 23.096 ns. The sequencer bench's chain, which runs the smooth-switch model with the gear method, keeps the default solver: its four groups took 2140 s of CPU with KLU, beside a burst, against 1530 s without it, alone, which is no controlled comparison but no reason to change it either. Run times on this machine also depend on how many runs share it: the same deck took 187 s alone and 295 s with three others beside it.
+Where the time goes was read on the first 0.6 us of the burst deck at tt, five runs of the tree of commit 232e5a2 side by side, each with one part of the block taken out and its outputs held by sources (scratch copies, not kept). The whole macro took 191 s, 173 s without the comparators and their second stages, 165 s without the ramps and their switches, 164 s without the backstop, and 104 s without the 26 kit cells, against 54 s with the block replaced by two resistors (another set of five runs side by side, where the whole macro took 166 s). The kit cells' 176 transistors are therefore the largest part of the block's cost, and own logic with fewer devices is the next step to make the long benches cheaper. Two runs side by side of the same 0.6 us with and without `.option klu` took 176 s and 256 s, with 87517 and 87491 iterations, and the stuck-low deck at tt about 7.3 and 9.3 minutes with the same figures. KLU was nevertheless taken out of every deck again. In the CI run of commit ce617c8 the standby run at tt passed its 20 minute time-out with KLU (380 s without it, side by side), and in that of commit fc45691 the burst at ff_hot stopped at 254.5 ns on a time step too small at the branch of the sequencer's output bridge (a.xdut.xsequencer.aout), where the default solver runs through. Both CI runs were stopped before their end. Run times on this machine also depend on how many runs share it: the same deck took 187 s alone and 295 s with three others beside it.
 
 ## Design failures
 
