@@ -43,7 +43,9 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 set num_threads=1
 save v(trig) v(en) v(xdut.g1) v(d1) v(d2) v(lx1) v(lx2) v(elem) v(vddl) v(vdd1) v(vdd2)
 + i(vsupl) i(vsup1) i(vsup2) i(vmotion)
-tran 50p 3.43u 0 50p
+* largest step 0.2 ns: the burst figures within 0.06 % and 0.04 efficiency points of a
+* 50 ps step at tt and ff_cold (doc/notes/signoff-time.md)
+tran 50p 3.43u 0 0.2n
 
 * the post takes rm from here, so the efficiency uses the resistance simulated
 let rm_simulated = @rmotion[resistance]

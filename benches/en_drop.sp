@@ -38,7 +38,8 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 .control
 set num_threads=1
 save v(en) v(xdut.g1) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(lchoke2)
-tran 50p 1u 0 50p
+* largest step 0.2 ns, as the burst (doc/notes/signoff-time.md)
+tran 50p 1u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata en_drop.dat v(en) v(xdut.g1) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(lchoke2)

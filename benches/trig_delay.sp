@@ -93,7 +93,8 @@ cg1 g1 0 0.6p
 .control
 set num_threads=1
 save v(trig) v(trigd) i(vsupl)
-tran 10p 2.04u 0 10p
+* largest step 20 ps: the delays read within 0.3 ps of a 10 ps step at tt (doc/notes/signoff-time.md)
+tran 10p 2.04u 0 20p
 rusage time
 * batch mode would run the analysis a second time, where the param measures fail
 quit

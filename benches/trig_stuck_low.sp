@@ -39,7 +39,9 @@ xdut trig en nb0 nb1 nb2 nb3 nb4 nb5 vddl vdd1 vdd2 vss lx1 lx2 d1 d2 yanpuls
 set num_threads=1
 save v(trig) v(en) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(vsupl) i(vsup1) i(vsup2)
 * tstart + 21 periods + 1.3 us is 2.09 us
-tran 50p 2.09u 0 50p
+* largest step 0.2 ns: the figures within 2 mV and 0.02 ns of a 50 ps step at tt
+* (doc/notes/signoff-time.md)
+tran 50p 2.09u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata trig_stuck_low.dat v(trig) v(en) v(xdut.pd) v(d1) v(d2) v(lx1) v(lx2) v(vddl) v(vdd2) i(vsupl) i(vsup1) i(vsup2)

@@ -82,7 +82,7 @@ At 30 and 36 MHz (`--at tcycle=3.333e-8,2.778e-8`) the trip fractions read 0.655
 
 The trip moves little over the corners and crossings, because the period and the phase are held on the same kind of resistor and capacitor. What spread is left comes from the decision time of the comparator, its second stage and the logic, which is longest at ss_cold, and from the comparator offset over the ramp slope under mismatch. The arming is the tight figure. Its spread over the corners (0.362 at ff_hot to 0.417 at ss_cold) and under mismatch fills the window of 0.35 to 0.44, and the samples at ss_cold reach 0.4435. With r5 at 171 um the samples at ff_hot read 0.3458 to 0.3747 (earliest) and at ss_cold 0.3826 to 0.4402 (latest), both just outside. Doubling the arm comparator's tail and second stage (r5 171 um) moved ss_cold by 0.002 and ff_hot by 0.004 only, because the comparator is not the larger part of the delay. These are the three recorded attempts on the arming under mismatch, and the row at ff_cold, the corner that CI samples, is met. The trip at ff_cold, about 20.1 ns from the last edge, leaves PD high about 5 ns before D1 would pass 5.5 V in a high phase that ends just after the trip.
 
-In the macro the block's 92 transistors and 26 kit cells, about seven times the RC timer's device count, make every transistor run of the pulser slower: a burst at tt took 1411 s of one core against 509 s with the RC timer in its place, the TRIG gate present in both (`signoff sim signoff/yanpuls.toml burst --corner tt --samples 0`, same tree, run side by side). The element, drain and gate peaks agreed within 0.001 V, and the supply power rose from 21.92 to 22.35 mW, the ramp resistors' current. Replacing the five ramp resistors by ideal resistors did not change the block bench's run time (85 s against 92 s), so the cost lies in the devices and their switching, not in the kit's voltage-dependent resistor model. A largest time step of 0.2 ns in the burst, en_drop and stuck-trigger decks, tried to win back time, made ngspice write time points that print alike at ten digits (2.3621212126e-06 twice in the burst at tt, CI run on a clean clone of commit b99a93e), which the waveform reader refuses, so every burst of that run failed its measurement. Those decks keep their step of 50 ps. The same repeated points came at 50 ps with KLU, four rows at 2.1969697 us where the second burst starts (burst at ss_hot and three mismatch samples at ss_cold, CI run on a clean clone of commit ce617c8, stopped before its end), so the waveform reader now keeps the last row of a repeated time and fails only on time that goes back.
+In the macro the block's 92 transistors and 26 kit cells, about seven times the RC timer's device count, make every transistor run of the pulser slower: a burst at tt took 1411 s of one core against 509 s with the RC timer in its place, the TRIG gate present in both (`signoff sim signoff/yanpuls.toml burst --corner tt --samples 0`, same tree, run side by side). The element, drain and gate peaks agreed within 0.001 V, and the supply power rose from 21.92 to 22.35 mW, the ramp resistors' current. Replacing the five ramp resistors by ideal resistors did not change the block bench's run time (85 s against 92 s), so the cost lies in the devices and their switching, not in the kit's voltage-dependent resistor model. A largest time step of 0.2 ns in the burst, en_drop and stuck-trigger decks, tried to win back time, made ngspice write time points that print alike at ten digits (2.3621212126e-06 twice in the burst at tt, CI run on a clean clone of commit b99a93e), which the waveform reader refuses, so every burst of that run failed its measurement, and those decks went back to 50 ps. The same repeated points came at 50 ps with KLU, four rows at 2.1969697 us where the second burst starts (burst at ss_hot and three mismatch samples at ss_cold, CI run on a clean clone of commit ce617c8, stopped before its end), so the waveform reader now keeps the last row of a repeated time and fails only on time that goes back. With that, the burst, en_drop and stuck-trigger decks hold 0.2 ns again, with the figures compared in the note Sign-off run time.
 
 Where the time goes was read on the first 0.6 us of the burst deck at tt, five runs of the tree of commit 232e5a2 side by side, each with one part of the block taken out and its outputs held by sources (scratch copies, not kept). The whole macro took 191 s, 173 s without the comparators and their second stages, 165 s without the ramps and their switches, 164 s without the backstop, and 104 s without the 26 kit cells, against 54 s with the block replaced by two resistors (another set of five runs side by side, where the whole macro took 166 s). The kit cells' 176 transistors are therefore the largest part of the block's cost, and own logic with fewer devices is the next step to make the long benches cheaper. Two runs side by side of the same 0.6 us with and without `.option klu` took 176 s and 256 s, with 87517 and 87491 iterations, and the stuck-low deck at tt about 7.3 and 9.3 minutes with the same figures. KLU was nevertheless taken out of every deck again. In the CI run of commit ce617c8 the standby run at tt passed its 20 minute time-out with KLU (380 s without it, side by side), and in that of commit fc45691 the burst at ff_hot stopped at 254.5 ns on a time step too small at the branch of the sequencer's output bridge (a.xdut.xsequencer.aout), where the default solver runs through. Both CI runs were stopped before their end. Run times on this machine also depend on how many runs share it: the same deck took 187 s alone and 295 s with three others beside it.
 

@@ -1,0 +1,53 @@
+# Sign-off run time
+
+.ci/run on a clean clone of commit ed11489 passed in 6546 s (109 minutes), nearly twice the 60 minutes that CI may take on 8 cores with nothing else running. No log of that run is kept, so the time of each bench was read afterwards, one corner at a time, in scratch clones of ed11489 with seven to ten simulations side by side, about the load of a sign-off run (`signoff sim signoff/yanpuls.toml BENCH --corner tt --samples 0 -j 1`). A simulation on this machine runs two to four times slower with the cores shared than alone (the trigger gate's bench took 8 minutes beside nine others and 2 minutes beside two), so only times taken under the same load are compared here.
+
+## Causes and fixes
+
+**The trigger gate's bench ran past its time-out.** benches/trig_delay.sp ran 2.04 us with a largest step of 10 ps, and at tt beside nine other runs it passed its 5 minute time-out. signoff then ran it again with three times the time-out, so every corner where it timed out cost its first 5 minutes twice over. Its largest step is now 20 ps and its time-out 15 minutes. At tt the 20 ps run reads every delay within 0.3 ps of the 10 ps run (rise 0.1926 against 0.1924 ns, fall 0.2306 against 0.2304 ns, edges within 1.7 ps). A 50 ps step moved the rise delay by 4.3 ps and the edges by 10 ps, too much for the trim steps of 0.1 to 0.25 ns that this cell will carry, so 20 ps was taken.
+
+**The transistor decks stepped at 50 ps through their idle parts.** The burst, en_drop and stuck-trigger decks held a largest step of 50 ps over their whole run, including the time asleep before EN, between the bursts and after a re-clamp, where nothing limits the step but that bound. A 0.2 ns bound had been tried before and had failed only in the waveform reader, which refused the repeated time points that ngspice then writes; the reader now keeps the last row of a repeated time (commit a7559af). The four decks now hold 0.2 ns.
+
+| Burst figure | tt, 50 ps | tt, 0.2 ns | ff_cold, 50 ps | ff_cold, 0.2 ns |
+|---|---|---|---|---|
+| element peak (V) | 7.0683 | 7.0667 | 8.0474 | 8.0458 |
+| drain peak (V) | 7.2740 | 7.2723 | 8.5690 | 8.5692 |
+| gate peak (V) | 4.6390 | 4.6390 | 4.8955 | 4.8956 |
+| efficiency (%) | 67.985 | 68.018 | 67.958 | 67.996 |
+| supply power (mW) | 22.345 | 22.334 | 28.725 | 28.709 |
+| delay (ns) | 15.316 | 15.329 | 14.837 | 14.823 |
+| wake (cycles) | 5 | 5 | 5 | 5 |
+| run time, minutes of wall time | 15.4 | 11.5 | 13.5 | 10.5 |
+
+The two tt runs did not share the same load (the 0.2 ns run had more beside it), and the two ff_cold runs did. The stuck-low deck at tt read the same figures within 5 mV and 0.02 ns at 50 ps, 0.2 ns and 0.5 ns (D2 peak 7.1793, 7.1806 and 7.1839 V; re-clamp 23.096, 23.082 and 23.091 ns) and took 5.7, 4.2 and 3.7 minutes side by side. The burst at 0.5 ns was no faster than at 0.2 ns (11.1 against 11.5 minutes at tt, 10.0 against 10.5 at ff_cold) and read the efficiency 0.12 points higher, so 0.2 ns was taken. The stuck-high and en_drop decks at 0.2 ns were run at tt, where every row was met (stuck-high: gate 4.39 V, drain 7.26 V, re-clamp 23.07 ns; en_drop: gate 2.39 V, LX2 -0.146 V), and were not compared with 50 ps.
+
+**Two faults reran long benches.** A fault reruns the bench of the row it names at every corner. R1 of the driver stage named gate_peak, five bursts of about 12 minutes each; it now names model_gate_drive, which the model bench (about a minute a corner) misses by 16.4 % at tt and 17.3 % at ff_hot with the fault in place. The VDD2 header on the complement of PD named standby (about 4 minutes a corner); it now names powerup (under 2 minutes), which read 80.3 mA at tt with the fault in place. The sequencer that closes one period late named sequencer_bench, whose four co-simulated groups take about 36 minutes of CPU; it is now caught by the sequencer's own Icarus bench (`make sequencer-check`), which fails in seconds with "33 pulses passed" for each burst of 32.
+
+**The two configurations ran one after the other.** signoff/output_core.toml took 99 s alone on one core. .ci/run now starts it on one core beside signoff/yanpuls.toml on eight.
+
+## Times under load, after these changes
+
+Minutes of wall time for one run at tt, seven to ten runs side by side, and the runs of each bench in one sign-off run (corners, mismatch samples and fault reruns):
+
+| Bench | Minutes | Runs | Sum |
+|---|---|---|---|
+| burst (0.2 ns) | 11.5 | 13 | 150 |
+| trig_stuck_high (0.2 ns) | 8.3 | 5 | 42 |
+| trig_stuck_low (0.2 ns) | 4.2 | 13 | 55 |
+| standby_trig | 8.7 | 5 | 44 |
+| standby | 3.7 | 5 | 19 |
+| en_drop (0.2 ns) | 3.1 | 5 | 16 |
+| powerup | 1.7 | 10 | 17 |
+| trig_delay (20 ps, 3 runs side by side) | 3.4 | 5 | 17 |
+| model | 1.0 | 10 | 10 |
+| watchdog | 0.85 | 13 | 11 |
+| sequencer (four groups) | 36 of CPU | 1 | 36 |
+
+The sum is about 420 minutes, or about 52 minutes on eight cores, before the build, `make test` (52 s) and the time when fewer runs than cores are left. The slow corners take longer than tt, so this is a lower bound. The burst is the slowest bench and the largest part, and its mismatch row at ss_cold alone runs it eight times.
+
+## Tried and not taken
+
+- KLU with the 0.2 ns step: the burst at tt took 10.6 minutes against 11.5 without it, and the burst at ff_hot had not finished after 20 minutes, where it took 12.9 without KLU, and was stopped. KLU had already stopped the burst at ff_hot on a time step too small with a 50 ps step (the note Trigger watchdog).
+- Gear integration: at a 0.5 ns step the burst at tt stopped at 2.665 us on a time step too small at the VDDL pin's inductor; at 0.2 ns it took 10.4 minutes with the figures within 0.3 % of the trapezoidal run (supply power 22.283 against 22.345 mW). It was not run at the other corners and not taken.
+- Device bypass (`option bypass=1`) on the first 0.6 us of the burst at tt: 191.7 s against 198.7 s, with 12 % more iterations.
+- The watchdog's own gates in place of its 26 kit cells: the cells hold 176 transistors, and the same functions in own static gates with reset would still need about 135 by a count of the gates (not drawn), so the step cost would fall by under a tenth.
