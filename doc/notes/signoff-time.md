@@ -21,7 +21,7 @@
 
 The two tt runs did not share the same load (the 0.2 ns run had more beside it), and the two ff_cold runs did. The stuck-low deck at tt read the same figures within 5 mV and 0.02 ns at 50 ps, 0.2 ns and 0.5 ns (D2 peak 7.1793, 7.1806 and 7.1839 V; re-clamp 23.096, 23.082 and 23.091 ns) and took 5.7, 4.2 and 3.7 minutes side by side. The burst at 0.5 ns was no faster than at 0.2 ns (11.1 against 11.5 minutes at tt, 10.0 against 10.5 at ff_cold) and read the efficiency 0.12 points higher, so 0.2 ns was taken. The stuck-high and en_drop decks at 0.2 ns were run at tt, where every row was met (stuck-high: gate 4.39 V, drain 7.26 V, re-clamp 23.07 ns; en_drop: gate 2.39 V, LX2 -0.146 V), and were not compared with 50 ps.
 
-**Two faults reran long benches.** A fault reruns the bench of the row it names at every corner. R1 of the driver stage named gate_peak, five bursts of about 12 minutes each; it now names model_gate_drive, which the model bench (about a minute a corner) misses by 16.4 % at tt and 17.3 % at ff_hot with the fault in place. The VDD2 header on the complement of PD named standby (about 4 minutes a corner); it now names powerup (under 2 minutes), which read 80.3 mA at tt with the fault in place. The sequencer that closes one period late named sequencer_bench, whose four co-simulated groups take about 36 minutes of CPU; it is now caught by the sequencer's own Icarus bench (`make sequencer-check`), which fails in seconds with "33 pulses passed" for each burst of 32.
+**Two faults reran long benches.** A fault reruns the bench of the row it names at every corner. R1 of the driver stage named gate_peak, five bursts of about 12 minutes each. The model bench (about a minute a corner) misses model_gate_drive with the fault in place, by 16.4 % at tt and 17.3 % at ff_hot, but at ss_cold its characterisation stops on the M1 diode fit, and signoff counts a crash as no catch. The fault now names driver_gate, a project row on a new bench, benches/driver.sp: the core bench's circuit, the driver stage into the core and the board network from the clamped state, at 55 % duty, where the output-switch gate peaks (the burst's gate peak is worst at 55 %). With the fault in place it read the gate peak at 5.89 V at ff_cold and ff_hot, against 5.5 V; at 45 % duty, the core bench's duty, it read 5.26 and 5.28 V and would not have caught it. The core and driver decks share their body, benches/core_drive.inc. The VDD2 header on the complement of PD named standby (about 4 minutes a corner); it now names powerup (under 2 minutes), which read 80.3 mA at tt with the fault in place. The sequencer that closes one period late named sequencer_bench, whose four co-simulated groups take about 36 minutes of CPU; it is now caught by the sequencer's own Icarus bench (`make sequencer-check`), which fails in seconds with "33 pulses passed" for each burst of 32.
 
 **The two configurations ran one after the other.** signoff/output_core.toml took 99 s alone on one core. .ci/run now starts it on one core beside signoff/yanpuls.toml on eight.
 
@@ -39,11 +39,12 @@ Minutes of wall time for one run at tt, seven to ten runs side by side, and the 
 | en_drop (0.2 ns) | 3.1 | 5 | 16 |
 | powerup | 1.7 | 10 | 17 |
 | trig_delay (20 ps, 3 runs side by side) | 3.4 | 5 | 17 |
-| model | 1.0 | 10 | 10 |
+| model | 1.0 | 5 | 5 |
+| driver (16 pulses; 0.3 minutes with five side by side) | about 1 | 10 | 10 |
 | watchdog | 0.85 | 13 | 11 |
 | sequencer (four groups) | 36 of CPU | 1 | 36 |
 
-The sum is about 420 minutes, or about 52 minutes on eight cores, before the build, `make test` (52 s) and the time when fewer runs than cores are left. The slow corners take longer than tt, so this is a lower bound. The burst is the slowest bench and the largest part, and its mismatch row at ss_cold alone runs it eight times.
+The sum is about 420 minutes, or about 53 minutes on eight cores, before the build, `make test` (52 s) and the time when fewer runs than cores are left. The slow corners take longer than tt, so this is a lower bound. The burst is the slowest bench and the largest part, and its mismatch row at ss_cold alone runs it eight times.
 
 ## Tried and not taken
 
