@@ -25,7 +25,7 @@ clean:
 
 -include mk/*.mk
 
-.PHONY: test burst-tt burst-en-falling
+.PHONY: test burst-tt burst-en-falling trig-backstop
 test: sequencer
 	python3 -m pytest -q tests
 	$(MAKE) sequencer-check
@@ -37,3 +37,7 @@ burst-tt: netlists sequencer layout
 
 burst-en-falling: netlists sequencer layout
 	signoff sim signoff/records.toml burst_en_falling --corner tt --samples 0
+
+# TRIG stopping after the first passed pulse, re-clamped by the backstop timer, five corners
+trig-backstop: netlists sequencer layout
+	signoff sim signoff/records.toml trig_backstop --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 5

@@ -4,7 +4,7 @@ TRIG_FAULTS_JOBS := 3
 
 .PHONY: trig-faults
 
-# every pattern at every corner, outside CI: a run that trips takes 15 to 18 minutes of one core
+# every pattern at every corner, outside CI: a run that trips takes about 7 minutes of one core
 trig-faults: netlists sequencer layout
 	@mkdir -p $(TRIG_FAULTS_BUILD)
 	{ git rev-parse HEAD && git status --short; } > $(TRIG_FAULTS_BUILD)/tree.txt

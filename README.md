@@ -88,15 +88,17 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 | 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 6 cycles in every sample; delay 15.761 ns mean, 0.005 ns standard deviation; doc/mismatch.md |
 | Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
 | Burst with the element's Rm at 1.6, 2.0 and 2.4 kohm, five corners, extracted core | `make element-spread` | every bound row met at 2.0 and 2.4 kohm; at 1.6 kohm wake 21 to 22 cycles at every corner and element peak 5.28 V at ss_hot, both open in signoff/pending after three recorded attempts; doc/element-spread.md |
+| Trigger faults, 19 patterns, ff_cold, extracted core | `make trig-faults` (one pattern: `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`) | every row met except a high phase of 0.6 period, which passes and takes D2 to 11.08 V at ff_cold and 10.96 V at ff_hot; open in signoff/pending; the datasheet, Response to malformed trigger patterns |
+| TRIG stopping after the first passed pulse, five corners, extracted core | `make trig-backstop` | re-clamped by the backstop 64 to 131 ns after the last edge, every row met (D2 at most 7.22 V); the datasheet, Response to malformed trigger patterns |
 | Efficiency against load, model at tt | `make model-load` | at least 56.0 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
 | Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.4 dBc (transistors -49.3 dBc), second -30.0 dBc; doc/model.md |
 | Split of Cp2 between junction and MIM, model at tt with two transistor runs | `make model-cp2-split` | a 60 % junction share at the same Cp2 raises the steady drain peak by 0.20 V; transistor runs within 0.011 V of the model; doc/model.md |
 
-The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch run used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f. These four records predate the watchdog, the clamp order and the new LX clamp drive, and they were not rerun on them. The element spread ran on the working tree of commit 7335424 with the trigger buffer and power-down block of commit f51814b, as doc/element-spread.md states.
+The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch run used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f. These four records predate the watchdog, the clamp order and the new LX clamp drive, and they were not rerun on them. The trigger-fault and backstop records ran on the circuits of commit 18164d6. The element spread ran on the working tree of commit 7335424 with the trigger buffer and power-down block of commit f51814b, as doc/element-spread.md states.
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. Both signoff/yanpuls.toml and signoff/output_core.toml end in SIGNOFF PASS in .ci/run on a clean clone of commit d050d8c, and signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the trigger-fault rows that run outside CI, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. The generated tables above predate the TRIG gate and the watchdog that watches every phase, and no sign-off run of the present tree has completed. In .ci/run on a clean clone of commit b99a93e, stopped after 52 minutes, signoff/output_core.toml ended SIGNOFF PASS, and every burst of signoff/yanpuls.toml failed its measurement on repeated time points from a 0.2 ns largest step, which commit 9b1942c takes back; that commit has not been through CI. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit d050d8c, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS, and they predate the TRIG gate and the watchdog that watches every phase. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. The note Sign-off run time (doc/notes/signoff-time.md) gives where that time went and what was changed for it: a 0.2 ns largest step in the transistor decks, a 20 ps step and a longer time-out for the trigger gate's bench, which passed its 5 minute time-out under load, faults aimed at short benches, and the two configurations side by side. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the trigger-fault rows that run outside CI, the arming under mismatch away from ff_cold, the stop before a period is held that no bench reads through, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 

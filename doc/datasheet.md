@@ -223,20 +223,42 @@ The stuck-trigger testbenches run the whole macro from power-down. trig_stuck_hi
 
 ### Response to malformed trigger patterns
 
-The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one malformed pattern into a running burst with EN high, through the whole macro with the sequencer in d_cosim, and reads D1, D2, LX1 and LX2 from the first pattern edge to the end, whether the watchdog tripped and how many edges were dropped, and the supply current 1 us after a trip with TRIG still running. A run that trips takes 15 to 18 minutes of one core, so the bench is not part of CI and its rows stand in signoff/pending. The runs made so far are at ff_cold and tt on the tree of commit a64a971, whose watchdog tripped at 21.1 ns at ff_cold (0.70 of the period), later than the present sizing:
+The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one malformed pattern into a running burst of 8 pulses with EN high, through the whole macro with the sequencer in d_cosim, and reads D1, D2, LX1 and LX2 from the first pattern edge to the end, whether the watchdog tripped and how many edges were dropped, and the supply current 1 us after a trip with TRIG still running. With seven runs side by side a run that trips takes about 7 minutes of one core and one that does not about 2.5, so the 19 patterns at five corners come to about 8 core-hours; the bench is not part of CI and its rows stand in signoff/pending. Every pattern was run at ff_cold, where the drain and the trip are highest and soonest, on the circuits of commit 18164d6 (`signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`); the watchdog's block run in the bench put the trip at 20.25 ns there:
 
-| Pattern | Corner | D1 peak (V) | D2 peak (V) | LX1 least (V) | LX2 least (V) | Response |
-|---|---|---|---|---|---|---|
-| one high phase of 0.7 period | ff_cold | 2.30 | 9.75 | -0.06 | 0.00 | trips |
-| one high phase of 0.7 period | tt | 2.36 | 7.80 | -0.06 | 0.00 | trips |
-| one high phase of 0.6 period | tt | 3.71 | 9.40 | 1.27 | 2.10 | passes |
-| high phase ending 0.5 ns after the trip | ff_cold | 2.30 | 10.13 | -0.06 | 0.00 | trips, D2 over its limit |
-| one missing rising edge | ff_cold | 3.52 | 5.59 | 0.00 | -0.13 | trips |
-| extra pulse of 6 ns, 0.05 period after a falling edge | ff_cold | 3.53 | 8.43 | 1.37 | 2.31 | dropped, burst goes on |
-| extra pulse of 6 ns, 0.2 period after a falling edge | ff_cold | 3.53 | 8.43 | 1.37 | 2.31 | dropped, burst goes on |
-| extra pulse of 6 ns, 0.35 period after a falling edge | ff_cold | 3.43 | 5.54 | -0.01 | -0.13 | dropped, then trips |
+| No. | Pattern, at ff_cold | D1 peak (V) | D2 peak (V) | LX1 least (V) | LX2 least (V) | Response | Supply 1 us after the trip (uA) |
+|---|---|---|---|---|---|---|---|
+| 1 | one high phase of 0.6 periods | 4.00 | 11.08 | 1.37 | 2.30 | passes | n/a |
+| 2 | one high phase of 0.7 periods | 2.30 | 9.75 | -0.06 | -0.00 | trips | 0.0019 |
+| 3 | one high phase of 0.8 periods | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0019 |
+| 4 | one high phase of 1 period | 2.30 | 9.77 | -0.07 | -0.00 | trips | 0.0020 |
+| 5 | one high phase of 1.5 periods | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0020 |
+| 6 | one high phase of 3 periods | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0019 |
+| 7 | one high phase ending 0.5 ns after the trip time of 20.25 ns | 2.30 | 9.25 | -0.06 | -0.00 | trips | 0.0019 |
+| 8 | one high phase ending 1.5 ns after the trip time of 20.25 ns | 2.30 | 9.76 | -0.06 | -0.00 | trips | 0.0019 |
+| 9 | one high phase ending 2.5 ns after the trip time of 20.25 ns | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0020 |
+| 10 | one missing rising edge | 3.52 | 4.68 | -0.00 | -0.15 | trips | 0.0023 |
+| 11 | an extra pulse of 2 ns, 0.05 period after a falling edge | 3.53 | 8.43 | 1.37 | 2.30 | dropped, burst goes on | n/a |
+| 12 | an extra pulse of 2 ns, 0.2 period after a falling edge | 3.53 | 8.43 | 1.37 | 2.30 | dropped, burst goes on | n/a |
+| 13 | an extra pulse of 2 ns, 0.35 period after a falling edge | 3.53 | 8.43 | 1.37 | 2.30 | dropped, burst goes on | n/a |
+| 14 | an extra pulse of 6 ns, 0.05 period after a falling edge | 3.53 | 8.43 | 1.37 | 2.30 | dropped, burst goes on | n/a |
+| 15 | an extra pulse of 6 ns, 0.2 period after a falling edge | 3.53 | 8.43 | 1.37 | 2.30 | dropped, burst goes on | n/a |
+| 16 | an extra pulse of 6 ns, 0.35 period after a falling edge | 3.43 | 4.60 | -0.00 | -0.14 | dropped, then trips | 0.0023 |
+| 17 | a low glitch of 2 ns inside a high phase | 2.38 | 8.37 | -0.00 | -0.14 | dropped, then trips | 0.0027 |
+| 18 | EN falling 1.5 periods into a high phase | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0019 |
+| 19 | EN low for 3 ns inside a high phase | 4.47 | 8.45 | -0.27 | -0.13 | dropped, burst goes on | n/a |
 
-The pulse of 6 ns at 0.35 period runs past the next ordinary rising edge, so it is an early edge followed by a high phase of 0.65 period, inside the trip window. The supply current 1 us after every trip was 0.002 uA. The run of 0.6 period at tt used a finer time step than the others. The other patterns (high phases of 0.8 to 3 periods, the later ends after the trip, extra pulses of 2 ns, a low glitch, EN falling in a long high phase and an EN glitch) and the corners ss_hot, ss_cold and ff_hot were not run.
+A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later, as the output network recovers from the long pulse (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. It is the one pattern that misses a row (trig_faults_drain, at most 10 V, at ff_cold and ff_hot), and it stands in signoff/pending. Every other pattern met every row at ff_cold: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. The patterns other than the phase of 0.6 period were not run at tt, ss_hot, ss_cold and ff_hot on these circuits.
+
+A trigger that stops after its first passed pulse, before a period is held, is ended by the backstop timer. The record trig_backstop (`make trig-backstop`, signoff/records.toml, outside CI) stops TRIG low after pulse 1 and reads the whole burst through the clamp, on the circuits of commit 18164d6:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| D1 peak (V), at most 5.5 | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| D2 peak (V), at most 10 | 5.69 | 6.33 | 5.57 | 7.22 | 7.20 |
+| LX1 least (V), at least -0.5 | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| LX2 least (V), at least -0.5 | -0.24 | -0.12 | -0.15 | -0.23 | -0.19 |
+| Last TRIG edge to PD high (ns) | 92.6 | 131.3 | 128.5 | 65.6 | 64.2 |
+| Supply 1 us after the re-clamp (uA), at most 1 | 0.0019 | 0.0016 | 0.0030 | 0.0111 | 0.0020 |
 
 With EN low and TRIG running, the TRIG input closes before the sequencer, the watchdog and the trigger buffer, so the macro draws its standby current (row standby_trig).
 

@@ -4,7 +4,7 @@
 
 ## Causes and fixes
 
-**The trigger gate's bench ran past its time-out.** benches/trig_delay.sp ran 2.04 us with a largest step of 10 ps, and at tt beside nine other runs it passed its 5 minute time-out. signoff then ran it again with three times the time-out, so every corner where it timed out cost its first 5 minutes twice over. Its largest step is now 20 ps and its time-out 15 minutes. At tt the 20 ps run reads every delay within 0.3 ps of the 10 ps run (rise 0.1926 against 0.1924 ns, fall 0.2306 against 0.2304 ns, edges within 1.7 ps). A 50 ps step moved the rise delay by 4.3 ps and the edges by 10 ps, too much for the trim steps of 0.1 to 0.25 ns that this cell will carry, so 20 ps was taken.
+**The trigger gate's bench ran past its time-out.** benches/trig_delay.sp ran 2.04 us with a largest step of 10 ps, and at tt beside nine other runs it passed its 5 minute time-out. signoff then runs a bench again with three times the time-out (its message: patience = 3 triples every time-out), so each corner where that happened in CI cost its first 5 minutes for nothing; without the CI log it is not known at how many corners it did. Its largest step is now 20 ps and its time-out 15 minutes. At tt the 20 ps run reads every delay within 0.3 ps of the 10 ps run (rise 0.1926 against 0.1924 ns, fall 0.2306 against 0.2304 ns, edges within 1.7 ps). A 50 ps step moved the rise delay by 4.3 ps and the edges by 10 ps, too much for the trim steps of 0.1 to 0.25 ns that this cell will carry, so 20 ps was taken.
 
 **The transistor decks stepped at 50 ps through their idle parts.** The burst, en_drop and stuck-trigger decks held a largest step of 50 ps over their whole run, including the time asleep before EN, between the bursts and after a re-clamp, where nothing limits the step but that bound. A 0.2 ns bound had been tried before and had failed only in the waveform reader, which refused the repeated time points that ngspice then writes; the reader now keeps the last row of a repeated time (commit a7559af). The four decks now hold 0.2 ns.
 

@@ -75,6 +75,10 @@ The sequencer bench (`signoff sim signoff/yanpuls.toml sequencer --corner tt --s
 
 `signoff sim signoff/yanpuls.toml standby_trig --corner ss_hot --samples 0 -j 1` and the same at ff_hot (tree of commit 6607ea7) both stopped at the bench's time-out of 10 minutes (610 s and 606 s of wall time) and gave no standby_trig_ua.
 
+## Stop before a period is held
+
+A trigger that stops after its first passed pulse leaves no period on the watchdog's capacitors, so only the backstop timer can end the burst, 64 to 131 ns after the last TRIG edge over the corners. benches/trig_backstop.sp is the stuck-low deck with five trigger cycles in place of twenty (the two share benches/trig_stop_low.inc): pulse 1 passes on rising edge 4 and TRIG stays low. It runs as the record trig_backstop (`make trig-backstop`, signoff/records.toml), outside CI, and met its rows at every corner on the circuits of commit 18164d6: D1 at most 4.63 V (ff_hot), D2 at most 7.22 V (ff_hot), LX1 and LX2 at least -0.24 V, and the supply 1 us after the re-clamp at most 0.011 uA (the datasheet, Response to malformed trigger patterns). The long wait for the backstop took no node past its rating at any corner.
+
 ## Design failures
 
 ### EN-first burst after the watchdog's trip
@@ -84,3 +88,8 @@ The first burst of trig_stuck_high let EN fall 1.5 periods after TRIG stopped, w
 ### Timeout re-clamp read from the wrong edge
 
 The sequencer bench read a timeout re-clamp from the last rising edge of TRIG, where the former RC timer started, also for a trigger that stops low. The phase watchdog measures a low phase from its falling edge, so a stop low read from the rising edge would come half a period late against the 25.2 ns bound. The bench now reads a stop low from its falling edge, and a test fails a re-clamp read from the rising edge.
+
+### A high phase of 0.6 period passes and overshoots the drain
+
+In the trigger-fault record at ff_cold on the circuits of commit 18164d6, one high phase of 0.6 period passed whole and D2 reached 11.08 V three periods later, and 10.37 V two periods after that, as the output network recovered from the long pulse; ff_hot read 10.96 V and tt 9.39 V. Cause: the phase is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the watchdog's trip (0.62 to 0.75 period, 0.664 at ff_cold), so neither the watchdog nor the trigger buffer acts on it, and M1 conducts for 0.6 period. Fix, not built: end the passed G1 pulse at the longest ordinary phase, from the watchdog's high-phase ramp at a shorter resistor, so that a longer TRIG phase drives the chain as an ordinary pulse and then trips at 0.62 to 0.75 period. The row trig_faults_drain stands in signoff/pending with this figure; no attempt has been made yet.
+
