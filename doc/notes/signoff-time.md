@@ -4,7 +4,7 @@
 
 ## Causes and fixes
 
-**The trigger gate's bench ran past its time-out.** benches/trig_delay.sp ran 2.04 us with a largest step of 10 ps, and at tt beside nine other runs it passed its 5 minute time-out. signoff then runs a bench again with three times the time-out (its message: patience = 3 triples every time-out), so each corner where that happened in CI cost its first 5 minutes for nothing; without the CI log it is not known at how many corners it did. Its largest step is now 20 ps and its time-out 15 minutes. At tt the 20 ps run reads every delay within 0.3 ps of the 10 ps run (rise 0.1926 against 0.1924 ns, fall 0.2306 against 0.2304 ns, edges within 1.7 ps). A 50 ps step moved the rise delay by 4.3 ps and the edges by 10 ps, too much for the trim steps of 0.1 to 0.25 ns that this cell will carry, so 20 ps was taken.
+**The trigger gate's bench ran past its time-out under load.** benches/trig_delay.sp ran 2.04 us with a largest step of 10 ps, and at tt beside nine other runs it passed its 5 minute time-out in `signoff sim`, which then runs a bench again with three times the time-out (its message: patience = 3 triples every time-out). A sign-off run does not run it, because no row reads it (the CI run below notes "not run, as no row uses them: trig_delay"), so it cost CI nothing. Its largest step is now 20 ps and its time-out 15 minutes, for the runs made while working. At tt the 20 ps run reads every delay within 0.3 ps of the 10 ps run (rise 0.1926 against 0.1924 ns, fall 0.2306 against 0.2304 ns, edges within 1.7 ps). A 50 ps step moved the rise delay by 4.3 ps and the edges by 10 ps, too much for the trim steps of 0.1 to 0.25 ns that this cell will carry, so 20 ps was taken.
 
 **The transistor decks stepped at 50 ps through their idle parts.** The burst, en_drop and stuck-trigger decks held a largest step of 50 ps over their whole run, including the time asleep before EN, between the bursts and after a re-clamp, where nothing limits the step but that bound. A 0.2 ns bound had been tried before and had failed only in the waveform reader, which refused the repeated time points that ngspice then writes; the reader now keeps the last row of a repeated time (commit a7559af). The four decks now hold 0.2 ns.
 
@@ -38,13 +38,12 @@ Minutes of wall time for one run at tt, seven to ten runs side by side, and the 
 | standby | 3.7 | 5 | 19 |
 | en_drop (0.2 ns) | 3.1 | 5 | 16 |
 | powerup | 1.7 | 10 | 17 |
-| trig_delay (20 ps, 3 runs side by side) | 3.4 | 5 | 17 |
 | model | 1.0 | 5 | 5 |
 | driver (16 pulses; 0.3 minutes with five side by side) | about 1 | 10 | 10 |
 | watchdog | 0.85 | 13 | 11 |
 | sequencer (four groups) | 36 of CPU | 1 | 36 |
 
-The sum is about 420 minutes, or about 53 minutes on eight cores, before the build, `make test` (52 s) and the time when fewer runs than cores are left. The slow corners take longer than tt, so this is a lower bound. The burst is the slowest bench and the largest part, and its mismatch row at ss_cold alone runs it eight times.
+The sum is about 405 minutes, or about 51 minutes on eight cores, before the build, `make test` (52 s) and the time when fewer runs than cores are left. The slow corners take longer than tt, so this is a lower bound. The burst is the slowest bench and the largest part, and its mismatch row at ss_cold alone runs it eight times.
 
 ## Tried and not taken
 
@@ -52,3 +51,24 @@ The sum is about 420 minutes, or about 53 minutes on eight cores, before the bui
 - Gear integration: at a 0.5 ns step the burst at tt stopped at 2.665 us on a time step too small at the VDDL pin's inductor; at 0.2 ns it took 10.4 minutes with the figures within 0.3 % of the trapezoidal run (supply power 22.283 against 22.345 mW). It was not run at the other corners and not taken.
 - Device bypass (`option bypass=1`) on the first 0.6 us of the burst at tt: 191.7 s against 198.7 s, with 12 % more iterations.
 - The watchdog's own gates in place of its 26 kit cells: the cells hold 176 transistors, and the same functions in own static gates with reset would still need about 135 by a count of the gates (not drawn), so the step cost would fall by under a tenth.
+
+## The CI run after these changes
+
+.ci/run on a clean clone of commit f03fd6a, with an empty HOME and nothing else running, ended SIGNOFF PASS for both configurations in 4285 s (71.4 minutes): the build and `make test` about 2 minutes, the spec check of signoff/yanpuls.toml 3765 s, its three faults 383 s, and signoff/output_core.toml (134 s of spec, beside it on one core) within that. It is 38 minutes shorter than the run of ed11489 and still over the 60 minutes. The table gives each bench's runs, read from the times of each run's files in the run's build folder (the command line to the last file written), and the span from the first start to the last end:
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) | Span |
+|---|---|---|---|---|
+| burst | 13 | 204.8 | 19.3 | 02:47 to 03:21 |
+| trig_stuck_low | 13 | 62.5 | 5.5 | 03:36 to 03:50 |
+| standby_trig | 5 | 59.7 | 12.7 | 03:20 to 03:36 |
+| trig_stuck_high | 5 | 43.3 | 9.9 | 03:33 to 03:43 |
+| en_drop | 5 | 31.3 | 6.7 | 03:18 to 03:25 |
+| standby | 5 | 24.8 | 5.2 | 03:02 to 03:13 |
+| sequencer (four ngspice runs inside) | 1 | 18.0 of wall time | 18.0 | 03:17 to 03:35 |
+| watchdog | 13 | 17.9 | 1.8 | 03:25 to 03:34 |
+| powerup | 5 | 12.3 | 2.7 | 03:08 to 03:15 |
+| model | 5 | 7.4 | 1.7 | 03:15 to 03:18 |
+| driver | 5 | 2.9 | 0.7 | 03:17 to 03:18 |
+
+With the sequencer's four runs the spec check held about 540 core-minutes in 63 minutes, so the eight cores were busy throughout. The runs took about a third longer than in the measurements above (the burst 15.8 minutes on average against 11.5), so those measurements put the lower bound too low. The burst is the slowest bench: 13 runs, eight of them mismatch samples at ss_cold, about 40 % of the whole. What is left to reach 60 minutes lies in the cost of each time step of the macro, of which the watchdog is about two thirds (the note Trigger watchdog), or in fewer or shorter transistor runs.
+
