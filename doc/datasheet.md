@@ -247,7 +247,7 @@ The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one 
 | 18 | EN falling 1.5 periods into a high phase | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0019 |
 | 19 | EN low for 3 ns inside a high phase | 4.47 | 8.45 | -0.27 | -0.13 | dropped, burst goes on | n/a |
 
-A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later, as the output network recovers from the long pulse (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. It is the one pattern that misses a row (trig_faults_drain, at most 10 V, at ff_cold and ff_hot), and it stands in signoff/pending. Every other pattern met every row at ff_cold: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. The patterns other than the phase of 0.6 period were not run at tt, ss_hot, ss_cold and ff_hot on these circuits.
+A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later, as the output network recovers from the long pulse (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. It is the one pattern that misses a row (trig_faults_drain, at most 10 V, at ff_cold and ff_hot), and it stands in signoff/pending. Every other pattern met every row at ff_cold: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. Every pattern was also run at ff_hot on these circuits, with the same response to each (the trip there at 20.15 ns): D2 at most 9.68 V apart from the 10.96 V of the phase of 0.6 period, D1 at most 4.51 V, LX1 and LX2 at least -0.23 V, and the supply 1 us after a trip at most 0.012 uA. The patterns other than the phase of 0.6 period were not run at tt, ss_hot and ss_cold.
 
 A trigger that stops after its first passed pulse, before a period is held, is ended by the backstop timer. The record trig_backstop (`make trig-backstop`, signoff/records.toml, outside CI) stops TRIG low after pulse 1 and reads the whole burst through the clamp, on the circuits of commit 18164d6:
 
