@@ -64,7 +64,7 @@ The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every f
 
 The core bench row comes from signoff/output_core.toml, which drives the drawn core through the trigger buffer and driver stage and feeds it through the power-down block (all three schematics) into the board network, for 16 pulses at 45 % duty from the clamped state. WAKE and FIRE come from 50 ohm in place of the sequencer. Its verdict is SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, the extraction, the row at every corner, and the planted layout fault caught by LVS. Rows marked "own row" belong to the project's configuration, not to the specification.
 
-Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread of 1.21 ns misses its stretch goal, which gates nothing. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails powerup, R1 placed from the 0.35 um resistor fails driver_gate (16 pulses at 55 % duty from the clamped state, the driver stage into the core and the board network), and a burst that closes one trigger period late fails the sequencer's Icarus bench (make sequencer-check). The faults are aimed at short benches, because a fault reruns its bench at every corner.
+Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread misses its stretch goal, which gates nothing: 1.21 ns in the run of d050d8c that the tables give, and 1.30 ns (14.82 ns at ff_cold to 16.13 ns at ss_cold) in the CI run of f03fd6a, after the TRIG gate joined the trigger path. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails powerup, R1 placed from the 0.35 um resistor fails driver_gate (16 pulses at 55 % duty from the clamped state, the driver stage into the core and the board network), and a burst that closes one trigger period late fails the sequencer's Icarus bench (make sequencer-check). The faults are aimed at short benches, because a fault reruns its bench at every corner.
 
 TRIG enters through a gate (xschem/trig_delay.sch) that passes it only while EN is high and TIMEOUT low, through a latch that is transparent while TRIG is low, so a pulse that has begun ends on its own falling edge and a trigger shared with other elements toggles nothing in power-down. The watchdog compares every TRIG phase, high and low, with the previous period held on matched capacitors, and latches TIMEOUT when a phase passes 0.62 to 0.75 of it, which clears the sequencer like EN low until EN falls. The same capacitors arm the trigger buffer: a rising edge passes only once about 0.37 to 0.42 of the period has passed since the last passed pulse fell, so an extra or early edge is dropped and the burst goes on. An RC timer stays as the backstop for a trigger that stops before a period is held (doc/notes/watchdog.md). Every re-clamp turns the D1 clamp on before M1 can open on more than its running current: the trigger buffer holds a pulse that is high when FIRE falls until it reads PD high, and a pulse longer than an ordinary trigger pulse until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp instead of flying D1 (doc/notes/clamp-order.md). The LX clamps are sized and timed for the stuck currents, up to 24.5 mA in Ldc1 and 46.8 mA in Ldc2 (doc/notes/lx-clamps.md). The benches trig_stuck_high and trig_stuck_low stop TRIG high or low after pulse 16 and read D1, D2, LX1 and LX2 over the whole burst through both clamps, the time from the last TRIG edge to PD high, and the supply current 1 us after the re-clamp with EN still high. The rows named "TRIG stuck" above are theirs, and the datasheet describes them.
 
