@@ -81,6 +81,13 @@ PATTERNS = {
     17: ("low_glitch", 2e-9),
     18: ("en_falling", 1.5, 5e-9),
     19: ("en_glitch", 5e-9, 3e-9),
+    # one period 5 or 6 % long, or 5 % short: the next ordinary rising edge comes half a
+    # period after the odd phase ends, so the train behind it is moved in time
+    20: ("high", 0.55),
+    21: ("high", 0.56),
+    22: ("low", 0.55),
+    23: ("low", 0.6),
+    24: ("high", 0.45),
 }
 
 
@@ -125,6 +132,8 @@ def describe(number, trip=None):
     if kind == "after_trip":
         return (f"pattern {number}: one high phase ending {1e9 * values[0]:g} ns after "
                 f"the trip time of {1e9 * trip:.4g} ns")
+    if kind == "low":
+        return f"pattern {number}: one low phase of {values[0]:g} periods"
     if kind == "missing":
         return f"pattern {number}: one missing rising edge"
     if kind == "extra":
@@ -154,6 +163,9 @@ def plan(number, trip=None):
         width = values[0] * PERIOD if kind == "high" else trip + values[0]
         highs.append((edge, edge + width))
         start, resume = edge, edge + width + 0.5 * PERIOD
+    elif kind == "low":
+        highs.append(ordinary)
+        start, resume = edge + 0.5 * PERIOD, edge + (0.5 + values[0]) * PERIOD
     elif kind == "missing":
         start, resume = edge - 0.5 * PERIOD, edge + PERIOD
     elif kind == "extra":

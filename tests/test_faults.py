@@ -126,13 +126,23 @@ def test_en_patterns():
     assert glitch.enable[1:] == [(pytest.approx(edge + 5e-9), 0), (pytest.approx(edge + 8e-9), 1)]
 
 
+def test_long_low_phase_moves_the_train():
+    edge = faults.grid(faults.PATTERN_EDGE)
+    low = faults.plan(23)
+    assert (edge, pytest.approx(edge + 0.5 * faults.PERIOD)) in low.highs
+    later = [begin for begin, _ in low.highs if begin > edge]
+    assert later[0] == pytest.approx(edge + 1.1 * faults.PERIOD)
+    assert low.start == pytest.approx(edge + 0.5 * faults.PERIOD)
+    assert faults.describe(23) == "pattern 23: one low phase of 0.6 periods"
+
+
 def test_stimulus_times_increase():
     for number in faults.PATTERNS:
         times = [time for time, _ in faults.trigger_points(faults.plan(number, trip=100e-9).highs)]
         assert np.all(np.diff(times) > 0), number
 
 
-@pytest.mark.parametrize("text", [None, "x", "2.5", "20"])
+@pytest.mark.parametrize("text", [None, "x", "2.5", "25"])
 def test_bad_pattern_fails(tmp_path, monkeypatch, text):
     monkeypatch.delenv("SIGNOFF_PATTERN", raising=False)
     arguments = ["--reread", "--dir", str(tmp_path)]
