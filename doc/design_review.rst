@@ -285,7 +285,7 @@ Two findings came from runs outside CI on the signed-off tree of commit 1654098 
 Fourth review
 -------------
 
-Four findings came from runs outside CI on a clean clone of commit d11a429 (the stuck-trigger deck edited with EN high throughout, the standby deck with TRIG running, the burst with the element's Cm moved), a reading of the plan's new parts (trigger faults, the TRIG gate, the element's resonance, the drawn macro) added five, and runs of extra trigger pulses added finding 32. Figures of this round come from the runs named in each row.
+Four findings came from runs outside CI on a clean clone of commit d11a429 (the stuck-trigger deck edited with EN high throughout, the standby deck with TRIG running, the burst with the element's Cm moved), a reading of the plan's new parts (trigger faults, the TRIG gate, the element's resonance, the drawn macro) added five, runs of extra trigger pulses added finding 32, and the trigger-fault record added finding 33. Figures of this round come from the runs named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +346,8 @@ Four findings came from runs outside CI on a clean clone of commit d11a429 (the 
      - high
      - A rising edge passes to G1 only once the arm comparator reads 0.35 to 0.44 of the period since the last passed pulse fell (ARM into the trigger buffer). An earlier edge is dropped and the burst goes on.
      - Rows watchdog_arm_earliest and watchdog_arm_latest at every corner and under mismatch at ff_cold. trig_faults patterns 14 and 15 at ff_cold on the earlier sizing: dropped, burst going on, D2 8.43 V. Pattern 16 (6 ns at 0.35 period) runs past the next ordinary edge, so its early edge is dropped and the 0.65-period high phase that follows trips the watchdog.
+   * - 33
+     - One period of TRIG 6 % or more longer than the others takes D2 past 10 V at the fast corners, and no phase up to 0.62 of the period trips the watchdog: a high phase of 0.6 period read 11.08 V at ff_cold, a high phase of 0.56 period 10.15 V, a low phase of 0.6 period 11.22 V. D2 follows the step in the period, about 0.27 V a point at ff_cold, not the length of the G1 pulse.
+     - high
+     - Not mended. Attempt 1, a cut of every passed G1 pulse at half the period from a fourth watchdog ramp, held G1 at 0.49 period and left D2 at 11.25 V, and was not kept. A trip on a step of a few points is finer than the comparison's spread under mismatch; the levers left lie in the output stage (doc/notes/trigger-stops.md). The TRIG input rules bound the period step.
+     - trig_faults patterns 1 and 20 to 24 (signoff/records.toml, ``make trig-faults``): patterns 20 to 24 run at the five corners on the tree of commit 80e667c, pattern 1 on the same circuits (commit 18164d6); they miss only at ff_cold and ff_hot, and the row trig_faults_drain stands in signoff/pending.

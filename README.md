@@ -88,7 +88,7 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 | 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 6 cycles in every sample; delay 15.761 ns mean, 0.005 ns standard deviation; doc/mismatch.md |
 | Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
 | Burst with the element's Rm at 1.6, 2.0 and 2.4 kohm, five corners, extracted core | `make element-spread` | every bound row met at 2.0 and 2.4 kohm; at 1.6 kohm wake 21 to 22 cycles at every corner and element peak 5.28 V at ss_hot, both open in signoff/pending after three recorded attempts; doc/element-spread.md |
-| Trigger faults, 19 patterns, ff_cold and ff_hot, extracted core | `make trig-faults` (one pattern: `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`) | every row met except a high phase of 0.6 period, which passes and takes D2 to 11.08 V at ff_cold and 10.96 V at ff_hot; open in signoff/pending; the datasheet, Response to malformed trigger patterns |
+| Trigger faults, 24 patterns, five corners, extracted core | `make trig-faults` (one pattern: `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`) | every row met at tt, ss_cold and ss_hot; at ff_cold and ff_hot a single period 6 % or more longer than the others passes and takes D2 to 10.05 to 11.22 V (patterns 1, 21, 23), open in signoff/pending with one recorded attempt; the datasheet, Response to malformed trigger patterns |
 | TRIG stopping after the first passed pulse, five corners, extracted core | `make trig-backstop` | re-clamped by the backstop 64 to 131 ns after the last edge, every row met (D2 at most 7.22 V); the datasheet, Response to malformed trigger patterns |
 | Efficiency against load, model at tt | `make model-load` | at least 56.0 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
 | Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.4 dBc (transistors -49.3 dBc), second -30.0 dBc; doc/model.md |
@@ -98,7 +98,7 @@ The crossings ran on commit 6505a4b, and the core bench at the crossings again o
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit d050d8c, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS, and they predate the TRIG gate and the watchdog that watches every phase. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. After the changes that the note Sign-off run time (doc/notes/signoff-time.md) gives, a 0.2 ns largest step in the transistor decks, faults aimed at short benches and the two configurations side by side, .ci/run on a clean clone of commit f03fd6a with an empty HOME ended SIGNOFF PASS for both configurations in 4285 s (71 minutes), still over the 60 minutes; its slowest bench is the burst, 13 runs and about 40 % of the run. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the CI time over 60 minutes, the trigger-fault rows that run outside CI, with the high phase of 0.6 period that takes D2 past 10 V at the fast corners, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit d050d8c, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS, and they predate the TRIG gate and the watchdog that watches every phase. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. After the changes that the note Sign-off run time (doc/notes/signoff-time.md) gives, a 0.2 ns largest step in the transistor decks, faults aimed at short benches and the two configurations side by side, .ci/run on a clean clone of commit f03fd6a with an empty HOME ended SIGNOFF PASS for both configurations in 4285 s (71 minutes), still over the 60 minutes; its slowest bench is the burst, 13 runs and about 40 % of the run. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the CI time over 60 minutes, the trigger-fault rows that run outside CI, with the single periods 6 % or more longer than the others that take D2 past 10 V at the fast corners, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 
@@ -122,7 +122,7 @@ The burst at the five corners with the element's Rm at 1.6, 2.0 and 2.4 kohm and
 
     make element-spread
 
-Every malformed TRIG pattern at every corner (signoff/records.toml, outside CI, about 17 core-hours), with its runs in build/trig_faults:
+Every malformed TRIG pattern at every corner (signoff/records.toml, outside CI, about 9 core-hours), with its runs in build/trig_faults:
 
     make trig-faults
 

@@ -72,7 +72,7 @@ The macro is characterized with the off-chip network below, which is part of eve
 
 - TRIG must run at 45 to 55 % duty from the EN rising edge until one cycle after the N-th fired pulse. Every phase, high and low, is compared with the previous period. A phase longer than 0.62 to 0.75 of it while EN is high trips the watchdog, and the macro then fires nothing until EN falls and rises again (see Trigger faults).
 - A rising edge passes only once 0.35 to 0.44 of the period has passed since the last passed pulse fell. An earlier edge is dropped and the burst goes on.
-- Each phase is compared with the previous period, so by analysis (not simulated) a period may lengthen by up to about 10 % from one cycle to the next (0.62 over 0.56) and shorten by only about 2 % at 55 % duty (a low phase of 0.45 against an arm of up to 0.44 of the previous period). The watchdog block holds its windows at 30 and 36 MHz at ss_cold and ff_hot, the corners of the latest and the earliest arming.
+- The TRIG period must hold steady within a burst. One period 5 % longer than the others took D2 to 9.88 V (a high phase of 0.55 period) and 9.94 V (a low phase of 0.55 period) at ff_cold, 6 % longer to 10.15 V, 10 % longer to 11.08 and 11.22 V, and one period 5 % shorter to 9.47 V, against D2's 10 V rating (trigger-fault record, patterns 20 to 24 and 1, see Trigger faults). The watchdog does not act on such a step: it trips on a phase of 0.62 to 0.75 of the previous period, and by analysis (not simulated) passes a period up to about 10 % longer than the last (0.62 over 0.56) and about 2 % shorter at 55 % duty (a low phase of 0.45 against an arm of up to 0.44 of the previous period). The watchdog block holds its windows at 30 and 36 MHz at ss_cold and ff_hot, the corners of the latest and the earliest arming.
 - EN must be low while VDDL ramps, so that PD holds the macro clamped while the supplies come up.
 - TRIG may keep running in power-down. The TRIG input is closed while EN is low, so nothing behind it toggles.
 - NB[5:0] must be static while EN is high.
@@ -223,7 +223,7 @@ The stuck-trigger testbenches run the whole macro from power-down. trig_stuck_hi
 
 ### Response to malformed trigger patterns
 
-The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one malformed pattern into a running burst of 8 pulses with EN high, through the whole macro with the sequencer in d_cosim, and reads D1, D2, LX1 and LX2 from the first pattern edge to the end, whether the watchdog tripped and how many edges were dropped, and the supply current 1 us after a trip with TRIG still running. With seven runs side by side a run that trips takes about 7 minutes of one core and one that does not about 2.5, so the 19 patterns at five corners come to about 8 core-hours; the bench is not part of CI and its rows stand in signoff/pending. Every pattern was run at ff_cold, where the drain and the trip are highest and soonest, on the circuits of commit 18164d6 (`signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`); the watchdog's block run in the bench put the trip at 20.25 ns there:
+The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one malformed pattern into a running burst of 8 pulses with EN high, through the whole macro with the sequencer in d_cosim, and reads D1, D2, LX1 and LX2 from the first pattern edge to the end, whether the watchdog tripped and how many edges were dropped, and the supply current 1 us after a trip with TRIG still running. With seven runs side by side a run that trips takes about 7 minutes of one core and one that does not about 2.5, so the 24 patterns at five corners come to about 9 core-hours; the bench is not part of CI and its rows stand in signoff/pending. Patterns 1 to 19 are the malformed phases of the design review; patterns 20 to 24 are single periods 5 to 10 % longer or 5 % shorter than the others, added when pattern 1 showed that the drain follows the step in the period. Every pattern was run at ff_cold, where the drain and the trip are highest and soonest, on the circuits of commit 18164d6 (`signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`; patterns 20 to 24 on the tree of commit 80e667c); the watchdog's block run in the bench put the trip at 20.25 ns there:
 
 | No. | Pattern, at ff_cold | D1 peak (V) | D2 peak (V) | LX1 least (V) | LX2 least (V) | Response | Supply 1 us after the trip (uA) |
 |---|---|---|---|---|---|---|---|
@@ -246,8 +246,42 @@ The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one 
 | 17 | a low glitch of 2 ns inside a high phase | 2.38 | 8.37 | -0.00 | -0.14 | dropped, then trips | 0.0027 |
 | 18 | EN falling 1.5 periods into a high phase | 2.30 | 9.77 | -0.06 | -0.00 | trips | 0.0019 |
 | 19 | EN low for 3 ns inside a high phase | 4.47 | 8.45 | -0.27 | -0.13 | dropped, burst goes on | n/a |
+| 20 | one high phase of 0.55 periods | 3.76 | 9.88 | 1.37 | 2.30 | passes | n/a |
+| 21 | one high phase of 0.56 periods | 3.81 | 10.15 | 1.37 | 2.30 | passes | n/a |
+| 22 | one low phase of 0.55 periods | 3.56 | 9.94 | 1.37 | 2.30 | passes | n/a |
+| 23 | one low phase of 0.6 periods | 3.56 | 11.22 | 1.37 | 2.30 | passes | n/a |
+| 24 | one high phase of 0.45 periods | 3.62 | 9.47 | 1.37 | 2.30 | passes | n/a |
 
-A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later, as the output network recovers from the long pulse (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. It is the one pattern that misses a row (trig_faults_drain, at most 10 V, at ff_cold and ff_hot), and it stands in signoff/pending. Every other pattern met every row at ff_cold: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. Every pattern was also run at ff_hot on these circuits, with the same response to each (the trip there at 20.15 ns): D2 at most 9.68 V apart from the 10.96 V of the phase of 0.6 period, D1 at most 4.51 V, LX1 and LX2 at least -0.23 V, and the supply 1 us after a trip at most 0.012 uA. The patterns other than the phase of 0.6 period were not run at tt, ss_hot and ss_cold.
+A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. Patterns 20 to 24 show that the overshoot follows the step in the trigger's period, which moves every later edge, and not the length of the G1 pulse: a low phase of 0.6 period leaves G1 as it is and reads 11.22 V, and a cut of every passed G1 pulse at half the period (tried, not kept) left pattern 1 at 11.25 V (doc/notes/trigger-stops.md). D2 rises by about 0.27 V for each point of period step at ff_cold, so a period 6 % long (pattern 21) already reads 10.15 V, and a period 5 % long reads 9.88 and 9.94 V. Patterns 1, 21 and 23 miss the row trig_faults_drain (at most 10 V) at ff_cold, and the TRIG input rules bound the period step. Every other pattern met every row at ff_cold, patterns 20, 22 and 24 within 0.53 V of the limit: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. Every pattern was also run at the other four corners on the same circuits, and each gave the same response at all five. D2 at each corner, and the worst D1, LX1, LX2 and supply over the five:
+
+| No. | Pattern | Response | D2 tt | D2 ss_cold | D2 ss_hot | D2 ff_hot | D2 ff_cold | D1 peak | LX1 least | LX2 least | Supply after a trip (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | one high phase of 0.6 periods | passes | 9.39 | 7.99 | 7.89 | 10.96 | 11.08 | 4.00 | 1.37 | 2.30 | n/a |
+| 2 | one high phase of 0.7 periods | trips | 7.80 | 6.39 | 6.15 | 9.55 | 9.75 | 2.37 | -0.07 | -0.02 | 0.0108 |
+| 3 | one high phase of 0.8 periods | trips | 8.18 | 7.58 | 7.36 | 9.67 | 9.77 | 2.37 | -0.08 | -0.00 | 0.0111 |
+| 4 | one high phase of 1 periods | trips | 8.18 | 7.58 | 7.36 | 9.67 | 9.77 | 2.37 | -0.09 | -0.00 | 0.0110 |
+| 5 | one high phase of 1.5 periods | trips | 8.18 | 7.58 | 7.36 | 9.67 | 9.77 | 2.37 | -0.08 | -0.00 | 0.0110 |
+| 6 | one high phase of 3 periods | trips | 8.18 | 7.58 | 7.36 | 9.67 | 9.77 | 2.37 | -0.08 | -0.01 | 0.0110 |
+| 7 | one high phase ending 0.5 ns after the corner's trip | trips | 7.47 | 6.82 | 6.50 | 8.92 | 9.25 | 2.37 | -0.07 | -0.01 | 0.0110 |
+| 8 | one high phase ending 1.5 ns after the corner's trip | trips | 8.20 | 7.42 | 7.12 | 9.68 | 9.76 | 2.37 | -0.07 | -0.00 | 0.0112 |
+| 9 | one high phase ending 2.5 ns after the corner's trip | trips | 8.19 | 7.58 | 7.37 | 9.67 | 9.77 | 2.37 | -0.07 | -0.00 | 0.0109 |
+| 10 | one missing rising edge | trips | 4.83 | 4.94 | 4.79 | 4.39 | 4.68 | 3.53 | -0.00 | -0.18 | 0.0114 |
+| 11 | an extra pulse of 2 ns, 0.05 period after a falling edge | dropped, burst goes on | 7.17 | 6.16 | 6.09 | 8.36 | 8.43 | 3.53 | 1.16 | 1.91 | n/a |
+| 12 | an extra pulse of 2 ns, 0.2 period after a falling edge | dropped, burst goes on | 7.17 | 6.17 | 6.09 | 8.36 | 8.43 | 3.53 | 1.16 | 1.91 | n/a |
+| 13 | an extra pulse of 2 ns, 0.35 period after a falling edge | dropped, burst goes on | 7.17 | 6.17 | 6.09 | 8.36 | 8.43 | 3.53 | 1.16 | 1.90 | n/a |
+| 14 | an extra pulse of 6 ns, 0.05 period after a falling edge | dropped, burst goes on | 7.17 | 6.16 | 6.09 | 8.36 | 8.43 | 3.53 | 1.16 | 1.91 | n/a |
+| 15 | an extra pulse of 6 ns, 0.2 period after a falling edge | dropped, burst goes on | 7.17 | 6.17 | 6.09 | 8.36 | 8.43 | 3.53 | 1.16 | 1.91 | n/a |
+| 16 | an extra pulse of 6 ns, 0.35 period after a falling edge | dropped, then trips | 4.78 | 4.97 | 4.85 | 4.41 | 4.60 | 3.44 | -0.00 | -0.17 | 0.0113 |
+| 17 | a low glitch of 2 ns inside a high phase | dropped, then trips | 7.16 | 6.13 | 6.06 | 8.30 | 8.37 | 2.39 | -0.00 | -0.17 | 0.0116 |
+| 18 | EN falling 1.5 periods into a high phase | trips | 8.18 | 7.58 | 7.36 | 9.67 | 9.77 | 2.37 | -0.08 | -0.00 | 0.0109 |
+| 19 | EN low for 3 ns inside a high phase | dropped, burst goes on | 7.66 | 8.35 | 7.26 | 8.46 | 8.45 | 4.51 | -0.27 | -0.13 | n/a |
+| 20 | one high phase of 0.55 periods | passes | 8.36 | 7.11 | 7.02 | 9.78 | 9.88 | 3.76 | 1.16 | 1.90 | n/a |
+| 21 | one high phase of 0.56 periods | passes | 8.59 | 7.30 | 7.21 | 10.05 | 10.15 | 3.81 | 1.16 | 1.90 | n/a |
+| 22 | one low phase of 0.55 periods | passes | 8.46 | 7.21 | 7.11 | 9.83 | 9.94 | 3.56 | 1.16 | 1.90 | n/a |
+| 23 | one low phase of 0.6 periods | passes | 9.64 | 8.26 | 8.13 | 11.06 | 11.22 | 3.56 | 1.16 | 1.89 | n/a |
+| 24 | one high phase of 0.45 periods | passes | 8.09 | 6.99 | 6.88 | 9.38 | 9.47 | 3.62 | 1.16 | 1.90 | n/a |
+
+Patterns 2 to 24 at ff_hot, tt, ss_cold and ss_hot ran with `signoff sim signoff/records.toml trig_faults --corner CORNER --at pattern=N --samples 0 -j 1`: ff_hot on the circuits of commit 18164d6, tt on the tree of commit 360bf72 for patterns 2 to 19, and the rest on the tree of commit 80e667c, all with the circuits of commit 18164d6. Pattern 1 away from ff_cold gives D2 only, from the runs of the first record. Only the period steps miss: patterns 1, 21 and 23 at ff_cold and ff_hot, by up to 1.22 V. Every pattern meets every row at tt, ss_cold and ss_hot, where D2 reads at most 9.64 V.
 
 A trigger that stops after its first passed pulse, before a period is held, is ended by the backstop timer. The record trig_backstop (`make trig-backstop`, signoff/records.toml, outside CI) stops TRIG low after pulse 1 and reads the whole burst through the clamp, on the circuits of commit 18164d6:
 

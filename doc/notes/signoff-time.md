@@ -50,6 +50,7 @@ The sum is about 405 minutes, or about 51 minutes on eight cores, before the bui
 - KLU with the 0.2 ns step: the burst at tt took 10.6 minutes against 11.5 without it, and the burst at ff_hot had not finished after 20 minutes, where it took 12.9 without KLU, and was stopped. KLU had already stopped the burst at ff_hot on a time step too small with a 50 ps step (the note Trigger watchdog).
 - Gear integration: at a 0.5 ns step the burst at tt stopped at 2.665 us on a time step too small at the VDDL pin's inductor; at 0.2 ns it took 10.4 minutes with the figures within 0.3 % of the trapezoidal run (supply power 22.283 against 22.345 mW). It was not run at the other corners and not taken.
 - Device bypass (`option bypass=1`) on the first 0.6 us of the burst at tt: 191.7 s against 198.7 s, with 12 % more iterations.
+- Looser Newton tolerances (`.option abstol=1e-10 vntol=1e-5`, against the defaults of 1e-12 A and 1e-6 V) in the burst, en_drop and stuck-trigger decks, each run beside the unchanged deck under the same load on scratch clones of commit 360bf72 (`signoff sim signoff/yanpuls.toml BENCH --corner CORNER --samples 0 -j 1`): the burst took 13.7 against 15.1 minutes at tt, 13.6 against 14.7 at ff_hot and 14.8 against 15.6 at ss_cold; trig_stuck_low 7.5 against 8.5, trig_stuck_high 11.2 against 12.1 and en_drop 6.9 against 7.0 minutes at tt. Every figure stayed within 0.03 % and 2 mV, the re-clamp within 0.02 ns, the stuck-low supply within 2 % (0.00203 against 0.00199 uA), and the delay moved by 18 ps at ff_hot and 8 ps at ss_cold. Over the four decks' share of a sign-off run that is about 3 minutes of the 71, which leaves CI over 60 minutes, so the defaults stay.
 - The watchdog's own gates in place of its 26 kit cells: the cells hold 176 transistors, and the same functions in own static gates with reset would still need about 135 by a count of the gates (not drawn), so the step cost would fall by under a tenth.
 
 ## The CI run after these changes
