@@ -73,3 +73,22 @@ The sum is about 405 minutes, or about 51 minutes on eight cores, before the bui
 
 With the sequencer's four runs the spec check held about 540 core-minutes in 63 minutes, so the eight cores were busy throughout. The runs took about a third longer than in the measurements above (the burst 15.8 minutes on average against 11.5), so those measurements put the lower bound too low. The burst is the slowest bench: 13 runs, eight of them mismatch samples at ss_cold, about 40 % of the whole. What is left to reach 60 minutes lies in the cost of each time step of the macro, of which the watchdog is about two thirds (the note Trigger watchdog), or in fewer or shorter transistor runs.
 
+## The CI run of commit 923a688
+
+.ci/run on a clean clone of commit 923a688 (no circuit or sign-off bench changed since f03fd6a), with an empty HOME and nothing else running, ended SIGNOFF PASS for both configurations in 4734 s (79 minutes): `make test` 308 passed, the spec check of signoff/yanpuls.toml 51 of 51 in 4207 s, its three faults in 402 s, signoff/output_core.toml 2 of 2 in 117 s. Read in the same way as above:
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|
+| burst | 13 | 206.3 | 21.6 |
+| standby_trig | 5 | 86.3 | 18.1 |
+| trig_stuck_low | 13 | 61.3 | 6.1 |
+| trig_stuck_high | 5 | 54.1 | 11.6 |
+| en_drop | 5 | 38.6 | 8.2 |
+| standby | 5 | 26.7 | 5.9 |
+| sequencer | 1 | 24.4 of wall time | 24.4 |
+| watchdog | 13 | 22.5 | 2.0 |
+| powerup | 5 | 12.2 | 2.7 |
+| model | 5 | 7.7 | 1.8 |
+| driver | 5 | 3.4 | 0.7 |
+
+The sum, about 544 core-minutes, is that of the run of f03fd6a, yet the spec check took 442 s longer: standby_trig took 86 against 60 core-minutes, trig_stuck_high 54 against 43 and the sequencer 24 against 18 minutes, and the burst as before. The same benches on the same circuits thus vary by about a tenth from one CI run to the next on this machine, and the 60 minutes are further off than the run of f03fd6a showed.
