@@ -81,7 +81,7 @@ PATTERNS = {
     17: ("low_glitch", 2e-9),
     18: ("en_falling", 1.5, 5e-9),
     19: ("en_glitch", 5e-9, 3e-9),
-    # one period 5 or 6 % long, or 5 % short: the next ordinary rising edge comes half a
+    # one period 5, 6 or 10 % long, or 5 % short: the next ordinary rising edge comes half a
     # period after the odd phase ends, so the train behind it is moved in time
     20: ("high", 0.55),
     21: ("high", 0.56),

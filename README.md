@@ -88,7 +88,7 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 | 30 mismatch samples of the burst at ss_cold, extracted core | `make mismatch-ss-cold` | wake 6 cycles in every sample; delay 15.761 ns mean, 0.005 ns standard deviation; doc/mismatch.md |
 | Burst with EN just after a TRIG falling edge, tt, extracted core | `make burst-en-falling` | every row figure equal to the signed-off burst within 0.01 %, wake 5 cycles, since both phases of EN fire their first pulse on the same rising edge |
 | Burst with the element's Rm at 1.6, 2.0 and 2.4 kohm, five corners, extracted core | `make element-spread` | every bound row met at 2.0 and 2.4 kohm; at 1.6 kohm wake 21 to 22 cycles at every corner and element peak 5.28 V at ss_hot, both open in signoff/pending after three recorded attempts; doc/element-spread.md |
-| Trigger faults, 24 patterns, five corners, extracted core | `make trig-faults` (one pattern: `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`) | every row met at tt, ss_cold and ss_hot; at ff_cold and ff_hot a single period 6 % or more longer than the others passes and takes D2 to 10.05 to 11.22 V (patterns 1, 21, 23), open in signoff/pending with one recorded attempt; the datasheet, Response to malformed trigger patterns |
+| Trigger faults, 24 patterns, five corners, extracted core | `make trig-faults` (one pattern: `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0`) | every row met at tt, ss_cold and ss_hot (pattern 1 read there for D2 only); at ff_cold and ff_hot a single period 6 % or more longer than the others passes and takes D2 to 10.05 to 11.22 V (patterns 1, 21, 23), open in signoff/pending with one recorded attempt; the datasheet, Response to malformed trigger patterns |
 | TRIG stopping after the first passed pulse, five corners, extracted core | `make trig-backstop` | re-clamped by the backstop 64 to 131 ns after the last edge, every row met (D2 at most 7.22 V); the datasheet, Response to malformed trigger patterns |
 | Efficiency against load, model at tt | `make model-load` | at least 56.0 % from Rm of 1 to 4 kohm; the element gets 5.5 V from about 1.4 kohm up; doc/model.md |
 | Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.4 dBc (transistors -49.3 dBc), second -30.0 dBc; doc/model.md |

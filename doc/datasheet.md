@@ -252,7 +252,7 @@ The testbench trig_faults (signoff/records.toml, `make trig-faults`) drives one 
 | 23 | one low phase of 0.6 periods | 3.56 | 11.22 | 1.37 | 2.30 | passes | n/a |
 | 24 | one high phase of 0.45 periods | 3.62 | 9.47 | 1.37 | 2.30 | passes | n/a |
 
-A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. Patterns 20 to 24 show that the overshoot follows the step in the trigger's period, which moves every later edge, and not the length of the G1 pulse: a low phase of 0.6 period leaves G1 as it is and reads 11.22 V, and a cut of every passed G1 pulse at half the period (tried, not kept) left pattern 1 at 11.25 V (doc/notes/trigger-stops.md). D2 rises by about 0.27 V for each point of period step at ff_cold, so a period 6 % long (pattern 21) already reads 10.15 V, and a period 5 % long reads 9.88 and 9.94 V. Patterns 1, 21 and 23 miss the row trig_faults_drain (at most 10 V) at ff_cold, and the TRIG input rules bound the period step. Every other pattern met every row at ff_cold, patterns 20, 22 and 24 within 0.53 V of the limit: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. Every pattern was also run at the other four corners on the same circuits, and each gave the same response at all five. D2 at each corner, and the worst D1, LX1, LX2 and supply over the five:
+A high phase of 0.6 period is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the trip (0.62 to 0.75 period), so it passes whole, and D2 reaches 11.08 V three periods later (10.37 V again two periods after that). The same pattern read D2 at 9.39 V at tt, 7.89 V at ss_hot, 7.99 V at ss_cold and 10.96 V at ff_hot. Patterns 20 to 24 show that the overshoot follows the step in the trigger's period, which moves every later edge, and not the length of the G1 pulse: a low phase of 0.6 period leaves G1 as it is and reads 11.22 V, and a cut of every passed G1 pulse at half the period (tried, not kept) left pattern 1 at 11.25 V (doc/notes/trigger-stops.md). D2 rises by about 0.27 V for each point of period step at ff_cold, so a period 6 % long (pattern 21) already reads 10.15 V, and a period 5 % long reads 9.88 and 9.94 V. Patterns 1, 21 and 23 miss the row trig_faults_drain (at most 10 V) at ff_cold, and the TRIG input rules bound the period step. Every other pattern met every row at ff_cold, patterns 20, 22 and 24 within 0.53 V of the limit: a phase of 0.7 period or longer trips, and so do a phase that ends 0.5 to 2.5 ns after the trip and EN falling 1.5 periods into a high phase; the extra pulses of 2 and 6 ns up to 0.35 period after a falling edge are dropped and the burst goes on, except the pulse of 6 ns at 0.35 period, which runs past the next ordinary rising edge and so becomes an early edge followed by a high phase of 0.65 period, which trips; a low glitch of 2 ns drops an edge and then trips; an EN glitch of 3 ns drops an edge and the burst goes on. The bench counts a dropped edge as a TRIG rising edge with EN high that gives no G1 pulse. Every pattern was also run at the other four corners on the same circuits, and patterns 2 to 24 each gave the same response at all five. D2 at each corner, and the worst D1, LX1, LX2 and supply over the five:
 
 | No. | Pattern | Response | D2 tt | D2 ss_cold | D2 ss_hot | D2 ff_hot | D2 ff_cold | D1 peak | LX1 least | LX2 least | Supply after a trip (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -281,7 +281,7 @@ A high phase of 0.6 period is longer than any ordinary phase (0.56 period with t
 | 23 | one low phase of 0.6 periods | passes | 9.64 | 8.26 | 8.13 | 11.06 | 11.22 | 3.56 | 1.16 | 1.89 | n/a |
 | 24 | one high phase of 0.45 periods | passes | 8.09 | 6.99 | 6.88 | 9.38 | 9.47 | 3.62 | 1.16 | 1.90 | n/a |
 
-Patterns 2 to 24 at ff_hot, tt, ss_cold and ss_hot ran with `signoff sim signoff/records.toml trig_faults --corner CORNER --at pattern=N --samples 0 -j 1`: ff_hot on the circuits of commit 18164d6, tt on the tree of commit 360bf72 for patterns 2 to 19, and the rest on the tree of commit 80e667c, all with the circuits of commit 18164d6. Pattern 1 away from ff_cold gives D2 only, from the runs of the first record. Only the period steps miss: patterns 1, 21 and 23 at ff_cold and ff_hot, by up to 1.22 V. Every pattern meets every row at tt, ss_cold and ss_hot, where D2 reads at most 9.64 V.
+Patterns 2 to 24 at ff_hot, tt, ss_cold and ss_hot ran with `signoff sim signoff/records.toml trig_faults --corner CORNER --at pattern=N --samples 0 -j 1`: ff_hot on the circuits of commit 18164d6, tt on the tree of commit 360bf72 for patterns 2 to 19, and the rest on the tree of commit 80e667c, all with the circuits of commit 18164d6. Pattern 1 away from ff_cold gives D2 only, from the runs of the first record. Only the period steps miss: patterns 1, 21 and 23 at ff_cold and ff_hot, by up to 1.22 V. Patterns 2 to 24 meet every row at tt, ss_cold and ss_hot, where D2 reads at most 9.64 V, and pattern 1 reads D2 at most 9.39 V there.
 
 A trigger that stops after its first passed pulse, before a period is held, is ended by the backstop timer. The record trig_backstop (`make trig-backstop`, signoff/records.toml, outside CI) stops TRIG low after pulse 1 and reads the whole burst through the clamp, on the circuits of commit 18164d6:
 

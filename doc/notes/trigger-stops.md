@@ -93,7 +93,7 @@ The sequencer bench read a timeout re-clamp from the last rising edge of TRIG, w
 
 In the trigger-fault record at ff_cold on the circuits of commit 18164d6, one high phase of 0.6 period passed whole and D2 reached 11.08 V three periods later, and 10.37 V two periods after that, as the output network recovered; ff_hot read 10.96 V and tt 9.39 V. The phase is longer than any ordinary phase (0.56 period with the trim's duty shift) and shorter than the watchdog's trip (0.62 to 0.75 period, 0.664 at ff_cold), so neither the watchdog nor the trigger buffer acts on it. The row trig_faults_drain stands in signoff/pending.
 
-**Cause, as measured.** The first reading was that M1 conducting for 0.6 period overdrives the chain. The runs below show that the overshoot follows the step in the trigger's period instead. In the bench a long phase is followed by an ordinary half period, so every later edge of the train comes later by the excess of the phase; a long low phase moves the train in the same way with G1 unchanged. All runs are `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0 -j 1` on scratch clones of commit 360bf72 (circuits of commit 18164d6), whose measure/faults.py held these phases under other numbers with the same plan code as patterns 20 to 24 of the bench:
+**Cause, as measured.** The first reading was that M1 conducting for 0.6 period overdrives the chain. The runs below show that the overshoot follows the step in the trigger's period instead. In the bench a long phase is followed by an ordinary half period, so every later edge of the train comes later by the excess of the phase; a long low phase moves the train in the same way with G1 unchanged. All runs are `signoff sim signoff/records.toml trig_faults --corner ff_cold --at pattern=N --samples 0 -j 1` on scratch clones of commit 360bf72 (circuits of commit 18164d6), whose measure/faults.py held the phases of patterns 20 to 24 under other numbers with the same plan code, and the phases of 0.57 and 0.58 period, which the bench does not hold; pattern 1 is the figure of the record:
 
 | Odd phase in a burst at 50 % duty, ff_cold | Period step | D2 peak (V) |
 |---|---|---|
@@ -108,6 +108,6 @@ In the trigger-fault record at ff_cold on the circuits of commit 18164d6, one hi
 
 None of these tripped or dropped an edge, and D1 stayed at or below 4.0 V. Before the odd phase D2 reads 8.45 V, and it dips for two periods and overshoots on the third, so D2 rises by about 0.27 V for each point of period step, whichever phase carries it. The likely mechanism, not simulated apart: the element's motional branch (Lm 145 uH, Rm 2 kohm) has a Q of about 15 at 33 MHz, so its current keeps the old phase for several periods while the drive moves to the new one, and the Class E drain switches into a load out of phase until they meet again.
 
-**Attempt 1: end the passed G1 pulse at about half the period.** The watchdog gained a fourth ramp (r8, 229 um of res_high_po_0p69 into 0.4 pF, 0.426 of the period legs, fed while PASS is high), a comparator and second stage like the high-phase ones, and a NAND of its output with WATCH giving CUTB; the trigger buffer gained an nFET in series with its TRIG pull-down and a pFET pull-up, both on CUTB, so a passed pulse ends at the cut and stays off until TRIGD falls. The watchdog bench read the cut at 0.494 period at ff_cold, 0.496 at tt and 0.516 at ss_cold, with the trip and arming fractions unchanged within 0.001. In the whole macro at ff_cold G1 then lasted 0.49 period in every pulse, the odd one included, and D2 read 11.25 V with the high phase of 0.6 period and 10.02 V with the phase of 0.55 period, no better than without the cut. The change was not kept. The runs were made on a scratch clone of commit 360bf72 with the change, at ff_cold (trig_faults) and at tt, ff_cold and ss_cold (watchdog).
+**Attempt 1: end the passed G1 pulse at about half the period.** The watchdog gained a fourth ramp (r8, 229 um of res_high_po_0p69 into 0.4 pF, 0.426 of the period legs, fed while PASS is high), a comparator and second stage like the high-phase ones, and a NAND of its output with WATCH giving CUTB; the trigger buffer gained an nFET in series with its TRIG pull-down and a pFET pull-up, both on CUTB, so a passed pulse ends at the cut and stays off until TRIGD falls. The watchdog bench read the cut at 0.494 period at ff_cold, 0.496 at tt and 0.516 at ss_cold, with the trip and arming fractions within 0.004 of the table in the note Trigger watchdog (no run without the cut was made beside them). In the whole macro at ff_cold G1 then lasted 0.49 period in every pulse, the odd one included, and D2 read 11.25 V with the high phase of 0.6 period and 10.02 V with the phase of 0.55 period, no better than without the cut. The change was not kept. The runs were made on a scratch clone of commit 360bf72 with the change, at ff_cold (trig_faults) and at tt, ff_cold and ss_cold (watchdog).
 
 **What is left.** Any period step of about 6 % or more takes D2 past 10 V at ff_cold, a long high phase and a long low phase alike, and no phase up to 0.62 period trips the watchdog. A trip on so small a step would have to compare each phase with the last within about 4 %, against a spread of the present comparison of about 3 % of the period under mismatch alone. The remaining levers lie in the output stage: a lower steady drain swing at the fast corners, where D2 has 1.4 V of headroom in the steady burst (8.57 V, burst at ff_cold) and needs 2.8 V for a step of 10 %, or a clamp on D2 between the steady peak of 8.6 V and 10 V. The datasheet's input rules now give the period step as a limit of the TRIG input.
