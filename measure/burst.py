@@ -332,14 +332,14 @@ def burst_figures(wave, settings):
     return figures
 
 
-def reclamp_figures(wave):
+def reclamp_figures(wave, windows=None):
     lx1 = []
     lx2 = []
     currents = []
     gates = []
     drains = []
     disables = logic_edges(wave, "v(en)", rising=False)
-    for start, end in split_bursts(wave):
+    for start, end in windows or split_bursts(wave):
         label = f"burst at {start:.9g} s"
         gate_rises = inside(logic_edges(wave, "v(xdut.g1)"), start, end)
         gate_falls = inside(logic_edges(wave, "v(xdut.g1)", rising=False), start, end)

@@ -57,6 +57,8 @@ def test_electrical_table(tree):
     assert rows["Burst power (mW)"] == ["at most 35 at tt", "22.7", ""]
     assert rows["Trigger to peak delay (ns)"] == ["spread at most 1 (stretch)", "14.99", "15.68"]
     assert rows["LX1 least, EN falling at peak choke current (V)"] == ["at least -0.5 (own row)", "-0.009", "-0.031"]
+    assert rows["Restart 0.3 us after EN falls: drain peak (V)"] == ["at most 10.0 (own row)", "7.36", "8.64"]
+    assert rows["Restart 0.3 us after EN falls: fired pulses of 16"] == ["at least 16 and at most 16 (own row)", "16", "16"]
     assert rows["Core bench drain peak (V)"] == ["at most 10.0", "7.67", "6.53"]
     assert rows["Model against transistors, element amplitude (%)"] == ["at most 8", "0.15", "0.10"]
     assert rows["Sequencer hold slack, slow and fast, 5 % derate (ns)"] == ["at least 0 at tt", "0.14", ""]

@@ -232,3 +232,29 @@ samples = 8
 name = "drain_en_drop"
 figure = "en_drop.d2_after_en_peak_v"
 max = 10.0
+
+[[spec]]
+name = "restart_gate"
+figure = "en_drop.restart_d1_peak_v"
+max = 5.5
+
+[[spec]]
+name = "restart_drain"
+figure = "en_drop.restart_d2_peak_v"
+max = 10.0
+
+[[spec]]
+name = "restart_lx1"
+figure = "en_drop.restart_lx1_min_v"
+min = -0.5
+
+[[spec]]
+name = "restart_lx2"
+figure = "en_drop.restart_lx2_min_v"
+min = -0.5
+
+[[spec]]
+name = "restart_pulses"
+figure = "en_drop.restart_pulses"
+min = 16
+max = 16
