@@ -351,3 +351,8 @@ Four findings came from runs outside CI on a clean clone of commit d11a429 (the 
      - high
      - Not mended. Attempt 1, a cut of every passed G1 pulse at half the period from a fourth watchdog ramp, held G1 at 0.49 period and left D2 at 11.25 V, and was not kept. A trip on a step of a few points is finer than the comparison's spread under mismatch; the levers left lie in the output stage (doc/notes/trigger-stops.md). The TRIG input rules bound the period step.
      - trig_faults patterns 1 and 20 to 24 (signoff/records.toml, ``make trig-faults``): patterns 20 to 24 run at the five corners on the tree of commit 80e667c, pattern 1 on the same circuits (commit 18164d6); they miss only at ff_cold and ff_hot, and the row trig_faults_drain stands in signoff/pending.
+   * - 34
+     - A burst 2 periods after EN fell took D2 to 12.5 V at ff_cold, the network still ringing.
+     - high
+     - Input rule: EN low at least 0.3 us, where D2 reads 8.66 V.
+     - Row restart_drain at every corner; ``make restart-sweep``.

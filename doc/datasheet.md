@@ -39,9 +39,9 @@ These are the limits that sign-off holds every simulated waveform to, at every c
 
 | Node | Limit | Basis |
 |---|---|---|
-| D2, output-switch drain | at most 10.0 V | the specification's drain peak row, and the project's rows on EN falling mid-burst and on a stopped trigger |
-| D1, output-switch gate | at most 5.5 V | the specification's gate peak row, and the project's rows on EN falling mid-burst and on a stopped trigger |
-| LX1, LX2 | at least -0.5 V, at re-clamp, when EN falls mid-burst and when TRIG stops | the project's own rows, where the pads' ESD diodes would begin to conduct |
+| D2, output-switch drain | at most 10.0 V | the specification's drain peak row, and the project's rows on EN falling mid-burst, on a restart after it and on a stopped trigger |
+| D1, output-switch gate | at most 5.5 V | the specification's gate peak row, and the project's rows on EN falling mid-burst, on a restart after it and on a stopped trigger |
+| LX1, LX2 | at least -0.5 V, at re-clamp, when EN falls mid-burst, in the burst after it and when TRIG stops | the project's own rows, where the pads' ESD diodes would begin to conduct |
 
 The highest simulated values are in the electrical characteristics below.
 
@@ -77,6 +77,7 @@ The macro is characterized with the off-chip network below, which is part of eve
 - TRIG may keep running in power-down. The TRIG input is closed while EN is low, so nothing behind it toggles.
 - NB[5:0] must be static while EN is high.
 - EN low clamps the macro at once and resets the sequencer, also in the middle of a burst.
+- EN must stay low for at least 0.3 us (10 TRIG periods at 33 MHz) before it rises again, after a burst and after EN falls in the middle of one, so that the chokes, the series resonator and the element ring down. A shorter pause takes D2 past its 10 V rating in the first pulses of the next burst (the note Restart after a short pause, doc/notes/restart.md).
 
 ## Operation
 
@@ -96,7 +97,7 @@ The burst sequencer is synthesisable SystemVerilog (rtl/sequencer.sv) with 10 fl
 | N = 1, 2, 32, 63 | exactly N full-width G1 pulses and N drain pulses, PD released before the first pulse and raised within 5 ns of the TRIG falling edge that ends pulse N |
 | EN just after a TRIG rising or falling edge | the first G1 pulse on the rising edge that the synchronizer allows |
 | EN falling mid-burst | PD raised at once, no further G1 pulse |
-| EN raised again after a burst | a second full burst |
+| EN raised again after a burst | a second full burst; D2 holds its rating only when EN was low for the least time of the input rules |
 | TRIG stopping high or low mid-burst, EN high | PD raised 60 to 152 ns after the last TRIG rising edge, no further G1 pulse |
 | TRIG resuming after a timeout, EN still high | no G1 pulse until EN falls and rises again |
 | EN falling and rising after a timeout | a full burst of N |
@@ -203,6 +204,20 @@ The delay follows the passive corner rather than the devices or the supplies. Ov
 Standby is the current from all supplies, averaged over the last microsecond of 2 us with EN and TRIG low after a two-pulse burst. Power-up is the largest current with EN low in three windows: VDD1 and VDD2 up with VDDL at 0, VDD1 and VDDL up with VDD2 at 0, and all supplies up. Both are in the electrical characteristics, against the specification's 1 uA at every corner.
 
 Both figures include the sequencer's own cells. In these two testbenches the sequencer is the flow's routed netlist, written as SPICE of the kit cells, so its leakage on VDDL enters both figures. The highest standby current, 0.013 uA at ff_hot, is about 1 % of the specification's 1 uA.
+
+### Restart after EN low
+
+EN low clamps the chain at once, but the chokes, the series resonator and the element ring down from the clamp with a time constant of about 145 ns, so the input rules hold EN low for at least 0.3 us before the next burst. The en_drop testbench lets EN fall at the peak Ldc2 current after 13 pulses, raises it again exactly 0.3 us later and runs a burst of N = 16. The rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read that burst from its EN rising edge to the end of the run, at every corner. A burst cut by EN is the harder case, because after a whole burst the sequencer has clamped before EN falls, so the ring-down has had longer than the EN-low time. From `signoff sim signoff/yanpuls.toml en_drop --samples 0` at each corner on commit ba0728f, output core extracted:
+
+| Restart figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Gate peak (V) | at most 5.5 | 4.11 | 3.77 | 3.82 | 4.31 | 4.29 |
+| Drain peak (V) | at most 10.0 | 7.36 | 6.67 | 6.34 | 8.56 | 8.66 |
+| LX1 least (V) | at least -0.5 | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| LX2 least (V) | at least -0.5 | -0.04 | -0.04 | -0.04 | -0.06 | -0.07 |
+| Fired pulses | exactly 16 | 16 | 16 | 16 | 16 | 16 |
+
+At ff_cold a burst from rest reads 8.57 V on D2. With EN low for 7 trigger periods (212 ns) after it fell at the peak Ldc2 current, the next burst read 9.67 V, for 6 periods 10.81 V and for 2 periods 12.50 V (`make restart-sweep`, doc/notes/restart.md).
 
 ## Trigger faults
 
