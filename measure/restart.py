@@ -3,6 +3,7 @@ import sys
 
 from .burst import RECLAMP_COLUMNS, inside, logic_edges, reclamp_figures
 from .report import resolve, run
+from .stuck import through_clamp
 from .waveform import MeasureError, read_waveform
 
 COLUMNS = (
@@ -18,15 +19,6 @@ COLUMNS = (
 )
 
 PERIOD = 1 / 33e6
-
-
-def through(wave, prefix, start, end):
-    return [
-        (f"{prefix}_d1_peak_v", wave.maximum("v(d1)", start, end)),
-        (f"{prefix}_d2_peak_v", wave.maximum("v(d2)", start, end)),
-        (f"{prefix}_lx1_min_v", wave.minimum("v(lx1)", start, end)),
-        (f"{prefix}_lx2_min_v", wave.minimum("v(lx2)", start, end)),
-    ]
 
 
 def fired(wave, start, end, label):
@@ -65,7 +57,7 @@ def restart_figures(wave):
         ("en_low_ns", 1e9 * (second - pause)),
         ("element_left_v", left),
         ("restart_pulses", fired(wave, second, wave.end, f"burst at {second:.9g} s")),
-        *through(wave, "restart", second, wave.end),
+        *through_clamp(wave, "restart", second, wave.end),
     ]
 
 
