@@ -97,7 +97,7 @@ The burst sequencer is synthesisable SystemVerilog (rtl/sequencer.sv) with 10 fl
 | N = 1, 2, 32, 63 | exactly N full-width G1 pulses and N drain pulses, PD released before the first pulse and raised within 5 ns of the TRIG falling edge that ends pulse N |
 | EN just after a TRIG rising or falling edge | the first G1 pulse on the rising edge that the synchronizer allows |
 | EN falling mid-burst | PD raised at once, no further G1 pulse |
-| EN raised again after a burst | a second full burst; D2 holds its rating only when EN was low for the least time of the input rules |
+| EN raised again after a burst | a second full burst, with D2 within its rating once EN has been low for the least EN-low time of the input rules |
 | TRIG stopping high or low mid-burst, EN high | PD raised 60 to 152 ns after the last TRIG rising edge, no further G1 pulse |
 | TRIG resuming after a timeout, EN still high | no G1 pulse until EN falls and rises again |
 | EN falling and rising after a timeout | a full burst of N |
@@ -207,7 +207,7 @@ Both figures include the sequencer's own cells. In these two testbenches the seq
 
 ### Restart after EN low
 
-EN low clamps the chain at once, but the chokes, the series resonator and the element ring down from the clamp with a time constant of about 145 ns, so the input rules hold EN low for at least 0.3 us before the next burst. The en_drop testbench lets EN fall at the peak Ldc2 current after 13 pulses, raises it again exactly 0.3 us later and runs a burst of N = 16. The rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read that burst from its EN rising edge to the end of the run, at every corner. A burst cut by EN is the harder case, because after a whole burst the sequencer has clamped before EN falls, so the ring-down has had longer than the EN-low time. From `signoff sim signoff/yanpuls.toml en_drop --samples 0` at each corner on commit ba0728f, output core extracted:
+EN low clamps the chain at once, but the chokes, the series resonator and the element ring down from the clamp with a time constant of about 145 ns, so the input rules hold EN low for at least 0.3 us before the next burst. The en_drop testbench lets EN fall at the peak Ldc2 current after 13 pulses, raises it again exactly 0.3 us later and runs a burst of N = 16. The rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read that burst from its EN rising edge to the end of the run, at every corner. A burst cut by EN is the harder case, because after a whole burst the sequencer has clamped before EN falls, so the ring-down has had longer than the EN-low time. From .ci/run on a clean clone of commit 6e0e04b, where both configurations ended SIGNOFF PASS, output core extracted:
 
 | Restart figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|

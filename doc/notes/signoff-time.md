@@ -92,3 +92,21 @@ With the sequencer's four runs the spec check held about 540 core-minutes in 63 
 | driver | 5 | 3.4 | 0.7 |
 
 The sum, about 544 core-minutes, is that of the run of f03fd6a, yet the spec check took 442 s longer: standby_trig took 86 against 60 core-minutes, trig_stuck_high 54 against 43 and the sequencer 24 against 18 minutes, and the burst as before. The same benches on the same circuits thus vary by about a tenth from one CI run to the next on this machine, and the 60 minutes are further off than the run of f03fd6a showed.
+
+## The CI run of commit 6e0e04b
+
+The en_drop bench now raises EN again 0.3 us after it falls and runs a second burst of 16 (the note Restart after a short pause). .ci/run on a clean clone of commit 6e0e04b, with an empty HOME and nothing else running, ended SIGNOFF PASS for both configurations in 3886 s (65 minutes): `make test` 320 passed, the spec check of signoff/yanpuls.toml 56 of 56 in 3367 s, its three faults in 367 s, signoff/output_core.toml 2 of 2 in 144 s. Read from the run folders as above (each run's command file to its last file written):
+
+| Bench | Runs | Sum of run times (min) | Longest run (min) |
+|---|---|---|---|
+| burst | 13 | 158 | 13 |
+| en_drop | 5 | 62 | 13 |
+| trig_stuck_low | 13 | 55 | 5 |
+| standby_trig | 5 | 54 | 13 |
+| trig_stuck_high | 5 | 38 | 8 |
+| standby | 5 | 20 | 4 |
+| watchdog | 13 | 11 | 1 |
+| powerup | 5 | 9 | 2 |
+| driver | 5 | 2 | 0.5 |
+
+The en_drop bench took 23 to 31 core-minutes more than in the runs of f03fd6a and 923a688, and the other benches listed here about a quarter less than in the run of 923a688 on the same circuits (347 against 471 core-minutes), so the whole run was shorter than the two before it. The run-to-run spread of this machine is larger than the added bench, and the run stays over the 60 minutes.
