@@ -95,7 +95,7 @@ The output core is 233.5 um by 46.5 um (10,858 um²). M2 is one row of 40 finger
 | Spectrum of a 32-pulse burst, model at tt | `make model-spectrum` | third harmonic -49.4 dBc (transistors -49.3 dBc), second -30.0 dBc; doc/model.md |
 | Split of Cp2 between junction and MIM, model at tt with two transistor runs | `make model-cp2-split` | a 60 % junction share at the same Cp2 raises the steady drain peak by 0.20 V; transistor runs within 0.011 V of the model; doc/model.md |
 
-The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch run used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f. These four records predate the watchdog, the clamp order and the new LX clamp drive, and they were not rerun on them. The trigger-fault and backstop records ran on the circuits of commit 18164d6. The restart record ran on the circuits and benches of commit ba0728f. The element spread ran on the working tree of commit 7335424 with the trigger buffer and power-down block of commit f51814b, as doc/element-spread.md states.
+The crossings ran on commit 6505a4b, and the core bench at the crossings again on fa3eb7f. The burst with EN after a falling edge ran on the working tree of 6505a4b. The mismatch run used commit de5665e, and the model records ran on commit fa3eb7f. The circuits of de5665e are those of fa3eb7f. These four records predate the watchdog, the clamp order and the new LX clamp drive, and they were not rerun on them. The trigger-fault and backstop records ran on the circuits of commit 18164d6. The restart record ran on the circuits and benches of commit ba0728f, through a scratch configuration with the same bench, in the cases that `make restart-sweep` lists; the target has not been run whole. The element spread ran on the working tree of commit 7335424 with the trigger buffer and power-down block of commit f51814b, as doc/element-spread.md states.
 
 ## Use
 

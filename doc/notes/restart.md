@@ -1,6 +1,6 @@
 # Restart after a short pause
 
-EN low clamps the chain at once: PD rises, the headers open and the clamps pull D1, D2, LX1 and LX2 to VSS. The energy of the burst is not gone at that point. Current still circulates through Ldc2 and the clamps, and the series resonator, the L-match and the element's motional branch go on ringing. Ldc2 at a Q of 30 (L/R = Q/ω) and the motional branch (2 Lm/Rm) both decay with a time constant of about 145 ns. A burst that starts while the network still rings switches M2 at a phase that the new burst does not set, and its first pulses overshoot the drain. With EN low for 2 trigger periods after a whole burst, D2 read 12.16 V at ff_cold in the first pulse of the second burst, and the network still swung the element by 4.3 V when EN rose again.
+EN low clamps the chain at once: PD rises, the headers open and the clamps pull D1, D2, LX1 and LX2 to VSS. The energy of the burst is not gone at that point. Current still circulates through Ldc2 and the clamps, and the series resonator, the L-match and the element's motional branch go on ringing. Ldc2 at a Q of 30 (L/R = Q/ω) and the motional branch (2 Lm/Rm) both decay with a time constant of about 145 ns. A burst that starts while the network still rings switches M2 at a phase that the new burst does not set, and its first pulses overshoot the drain. With EN low for 2 trigger periods after a whole burst, D2 read 12.16 V at ff_cold in the first pulse of the second burst, and the network still swung the element by 4.3 V when EN rose again (`signoff sim signoff/records.toml restart --corner ff_cold --samples 0` on commit e56482a, row restart_record_drain missed, every other record row met).
 
 The fix is an input rule, since the macro cannot shorten the ring-down of the off-chip network. EN must stay low for at least 0.3 us (10 trigger periods at 33 MHz) before it rises again, after a burst and after EN falls in the middle of one. The datasheet states the rule in its input rules.
 
@@ -14,7 +14,7 @@ The record bench restart (benches/restart.sp, signoff/records.toml) runs a burst
 | 19.6 | 0.6 period after the edge of pulse 16 | at EN falling |
 | 37.6 | 2.6 periods after the edge of pulse 32 | 2.15 periods before EN falls, when the sequencer ends the burst |
 
-D2 peak over the second burst (V), from `make restart-sweep` at ff_cold, run as three `signoff sim signoff/records.toml restart` calls (the sweep, then enlow 7 and 9.9) on the circuits and record bench of commit ba0728f, output core extracted:
+D2 peak over the second burst (V) at ff_cold, output core extracted. These are the runs of `make restart-sweep`, made before that target existed as three `signoff sim ... restart --at enfall=... --at enlow=...` calls (the sweep, then enlow 7 and 9.9) through a scratch configuration that included signoff/yanpuls.toml and added the restart bench with the same deck and post, on the circuits and record deck of commit ba0728f. The target itself has not been run whole:
 
 | EN low (periods) | EN low (ns) | enfall 16.934 | enfall 19.6 | enfall 37.6 |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ D2 peak over the second burst (V), from `make restart-sweep` at ff_cold, run as 
 | 12 | 364 | 8.61 | 8.61 | 8.57 |
 | 16 | 485 | 8.55 | 8.55 | 8.55 |
 
-A burst from rest reads 8.57 V at ff_cold (the burst bench). The same sweep at tt, EN low for 2, 6 and 10 periods:
+A burst from rest reads 8.57 V at ff_cold (the burst bench). The same sweep at tt, EN low for 2, 6 and 10 periods, made in the same way:
 
 | EN low (periods) | enfall 16.934 | enfall 19.6 | enfall 37.6 |
 |---|---|---|---|
