@@ -110,3 +110,5 @@ The en_drop bench now raises EN again 0.3 us after it falls and runs a second bu
 | driver | 5 | 2 | 0.5 |
 
 The en_drop bench took 23 to 31 core-minutes more than in the runs of f03fd6a and 923a688, and the other benches listed here about a quarter less than in the run of 923a688 on the same circuits (347 against 471 core-minutes), so the whole run was shorter than the two before it. The run-to-run spread of this machine is larger than the added bench, and the run stays over the 60 minutes.
+
+.ci/run on a clean clone of commit bd26091, whose circuits and benches are those of 6e0e04b, ended SIGNOFF PASS for both configurations in 3489 s (58 minutes): `make test` 320 passed, the spec check 56 of 56 in 3039 s, its faults in 320 s, signoff/output_core.toml 2 of 2 in 134 s. The two runs differ by 397 s on the same tree, so the 60 minutes are met without margin.
