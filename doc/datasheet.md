@@ -53,9 +53,11 @@ The highest simulated values are in the electrical characteristics below.
 | VDD1 | 1.2 | 1.3 | 1.4 | V |
 | VDD2 | 2.0 | 2.2 | 2.4 | V |
 | Temperature | 0 | 27 | 70 | C |
-| TRIG frequency | 30 | 33 | 36 | MHz |
+| TRIG frequency | 33 | 33 | 33 | MHz |
 | TRIG duty | 45 | | 55 | % |
 | NB | 1 | 32 | 63 | pulses |
+
+The off-chip network and the element are tuned at 33 MHz, and the figures of this datasheet hold there. At 36 MHz the drain peak fails its 10 V rating at the fast corners, and at 30 and 36 MHz the efficiency falls far under 50 %.
 
 The macro is characterized with the off-chip network below, which is part of every testbench (benches/board.sp). Each inductor has a Q of 30, modelled as a series resistance of ωL/30, and every pin carries 0.2 pF and 0.5 nH.
 
@@ -98,7 +100,7 @@ The burst sequencer is synthesisable SystemVerilog (rtl/sequencer.sv) with 10 fl
 | EN just after a TRIG rising or falling edge | the first G1 pulse on the rising edge that the synchronizer allows |
 | EN falling mid-burst | PD raised at once, no further G1 pulse |
 | EN raised again after a burst | a second full burst, with D2 within its rating once EN has been low for the least EN-low time of the input rules |
-| TRIG stopping high or low mid-burst, EN high | PD raised 60 to 152 ns after the last TRIG rising edge, no further G1 pulse |
+| TRIG stopping high or low mid-burst, EN high | PD raised 17 to 25.2 ns after the last TRIG edge, no further G1 pulse |
 | TRIG resuming after a timeout, EN still high | no G1 pulse until EN falls and rises again |
 | EN falling and rising after a timeout | a full burst of N |
 | a timeout at N = 63 | as for TRIG stopping mid-burst |
