@@ -13,47 +13,52 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit d050d8c (2026-12-23). That commit predates the TRIG gate, the watchdog that watches every phase and the ARM input of the trigger buffer, so those are not in these figures, and no sign-off run of the present tree has completed. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit bd26091 (2026-12-25), where both ended SIGNOFF PASS. The commits after it change documents only. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 <!-- generated: electrical, by make datasheet-tables (measure/datasheet.py) from build/signoff/yanpuls/spec/values.csv build/signoff/output_core/spec/values.csv; edit the generator, not this region -->
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Element peak (V) | at least 5.5 | 7.06 | 6.19 | 6.15 | 7.96 | 8.02 |
-| Drain peak (V) | at most 10.0 | 7.27 | 6.56 | 6.25 | 8.48 | 8.56 |
-| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.91 |
-| Efficiency (%) | at least 50 | 68.0 | 68.1 | 67.5 | 67.2 | 67.8 |
+| Element peak (V) | at least 5.5 | 7.07 | 6.19 | 6.16 | 7.98 | 8.05 |
+| Drain peak (V) | at most 10.0 | 7.27 | 6.57 | 6.26 | 8.48 | 8.57 |
+| Gate peak (V) | at most 5.5 | 4.64 | 4.13 | 4.24 | 4.92 | 4.90 |
+| Efficiency (%) | at least 50 | 68.0 | 68.2 | 67.6 | 67.4 | 68.0 |
 | Wake (cycles) | at most 10 | 5 | 6 | 6 | 5 | 5 |
-| Standby (uA) | at most 1.0 | 0.0015 | 0.0010 | 0.0022 | 0.0127 | 0.0021 |
-| Power-up, worst window (uA) | at most 1.0 | 0.068 | 0.059 | 0.078 | 0.089 | 0.064 |
-| Burst power (mW) | at most 35 at tt | 21.9 | | | | |
-| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.12 | 15.80 | 15.80 | 14.61 | 14.59 |
-| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.04 | -0.03 | -0.04 | -0.05 | -0.05 |
+| Standby (uA) | at most 1.0 | 0.0029 | 0.0020 | 0.0035 | 0.0149 | 0.0035 |
+| Power-up, worst window (uA) | at most 1.0 | 0.070 | 0.061 | 0.081 | 0.092 | 0.066 |
+| Burst power (mW) | at most 35 at tt | 22.3 | | | | |
+| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.33 | 16.13 | 16.11 | 14.83 | 14.82 |
+| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.04 | -0.03 | -0.04 | -0.05 | -0.04 |
 | LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.07 | -0.06 | -0.05 |
-| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.004 | -0.001 | -0.001 | -0.007 | -0.007 |
+| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.001 | -0.001 | -0.001 | -0.001 | -0.001 |
 | LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.15 | -0.14 | -0.16 | -0.17 | -0.14 |
-| Gate peak from EN falling at peak choke current (V) | at most 5.5 (own row) | 2.35 | 2.31 | 2.33 | 2.31 | 2.30 |
-| Drain peak from EN falling at peak choke current (V) | at most 10.0 (own row) | 1.22 | 1.35 | 1.55 | 1.25 | 0.97 |
+| Gate peak from EN falling at peak choke current (V) | at most 5.5 (own row) | 2.39 | 2.37 | 2.38 | 2.36 | 2.34 |
+| Drain peak from EN falling at peak choke current (V) | at most 10.0 (own row) | 1.24 | 1.37 | 1.57 | 1.28 | 0.99 |
+| Restart 0.3 us after EN falls: gate peak (V) | at most 5.5 (own row) | 4.11 | 3.77 | 3.82 | 4.31 | 4.29 |
+| Restart 0.3 us after EN falls: drain peak (V) | at most 10.0 (own row) | 7.36 | 6.67 | 6.34 | 8.56 | 8.66 |
+| Restart 0.3 us after EN falls: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| Restart 0.3 us after EN falls: LX2 least (V) | at least -0.5 (own row) | -0.04 | -0.04 | -0.04 | -0.06 | -0.07 |
+| Restart 0.3 us after EN falls: fired pulses of 16 | at least 16 and at most 16 (own row) | 16 | 16 | 16 | 16 | 16 |
 | Fired pulses in a burst of 32 | at least 32 and at most 32 (own row) | 32 | 32 | 32 | 32 | 32 |
-| TRIG stuck high, EN falling first: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
-| TRIG stuck high, EN falling first: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.44 | 8.49 |
-| TRIG stuck high, EN falling first: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.16 | -0.20 | -0.24 |
-| TRIG stuck high, EN falling first: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.06 | -0.06 | -0.07 |
-| TRIG stuck high, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.64 | 4.62 |
-| TRIG stuck high, watchdog: drain peak (V) | at most 10.0 (own row) | 7.24 | 6.78 | 6.32 | 8.42 | 8.50 |
-| TRIG stuck high, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.23 | -0.15 | -0.25 | -0.21 | -0.24 |
-| TRIG stuck high, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.04 | -0.04 | -0.06 | -0.07 |
-| TRIG stuck high, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 107.5 | 146.0 | 143.3 | 80.6 | 79.1 |
-| TRIG stuck high, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0005 | 0.0004 | 0.0015 | 0.0089 | 0.0005 |
-| TRIG stuck low, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
-| TRIG stuck low, watchdog: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.36 | 8.43 |
+| TRIG stuck high, EN falling first: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| TRIG stuck high, EN falling first: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.64 | 6.19 | 8.37 | 8.45 |
+| TRIG stuck high, EN falling first: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| TRIG stuck high, EN falling first: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.04 | -0.04 | -0.06 | -0.07 |
+| TRIG stuck high, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| TRIG stuck high, watchdog: drain peak (V) | at most 10.0 (own row) | 7.26 | 6.73 | 6.29 | 8.45 | 8.54 |
+| TRIG stuck high, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| TRIG stuck high, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.04 | -0.04 | -0.04 | -0.06 | -0.07 |
+| TRIG stuck high, last edge to PD high (ns) | at least 17 and at most 25.2 (own row) | 23.1 | 24.9 | 24.8 | 22.5 | 22.4 |
+| TRIG stuck high, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0020 | 0.0017 | 0.0030 | 0.0120 | 0.0020 |
+| TRIG stuck low, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| TRIG stuck low, watchdog: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.64 | 6.18 | 8.37 | 8.44 |
 | TRIG stuck low, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
-| TRIG stuck low, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.23 | -0.09 | -0.12 | -0.25 | -0.20 |
-| TRIG stuck low, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 92.4 | 130.9 | 128.2 | 65.4 | 63.9 |
-| TRIG stuck low, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0004 | 0.0002 | 0.0012 | 0.0079 | 0.0007 |
+| TRIG stuck low, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.11 | -0.07 | -0.08 | -0.15 | -0.12 |
+| TRIG stuck low, last edge to PD high (ns) | at least 17 and at most 25.2 (own row) | 23.1 | 24.8 | 24.8 | 22.5 | 22.4 |
+| TRIG stuck low, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0020 | 0.0015 | 0.0031 | 0.0111 | 0.0020 |
 | Core bench drain peak (V) | at most 10.0 | 7.29 | 6.83 | 6.33 | 8.48 | 8.56 |
-| Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.13 | 0.18 | 0.18 |
-| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.29 | 0.20 | 0.19 |
+| Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.12 | 0.18 | 0.18 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.27 | 0.29 | 0.21 | 0.19 |
 | Sequencer bench failures | at most 0 at tt | 0 | | | | |
 | Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
 | Sequencer routing violations | at most 0 at tt | 0 | | | | |
@@ -64,7 +69,7 @@ The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every f
 
 The core bench row comes from signoff/output_core.toml, which drives the drawn core through the trigger buffer and driver stage and feeds it through the power-down block (all three schematics) into the board network, for 16 pulses at 45 % duty from the clamped state. WAKE and FIRE come from 50 ohm in place of the sequencer. Its verdict is SIGNOFF PASS: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match, the extraction, the row at every corner, and the planted layout fault caught by LVS. Rows marked "own row" belong to the project's configuration, not to the specification.
 
-Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread misses its stretch goal, which gates nothing: 1.21 ns in the run of d050d8c that the tables give, and 1.30 ns (14.82 ns at ff_cold to 16.13 ns at ss_cold) in the CI run of f03fd6a, after the TRIG gate joined the trigger path. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails powerup, R1 placed from the 0.35 um resistor fails driver_gate (16 pulses at 55 % duty from the clamped state, the driver stage into the core and the board network), and a burst that closes one trigger period late fails the sequencer's Icarus bench (make sequencer-check). The faults are aimed at short benches, because a fault reruns its bench at every corner.
+Wake under mismatch (8 samples at ss_cold) is 6 cycles in every sample, and 30 samples at ss_cold give the same (doc/mismatch.md). The delay spread misses its stretch goal, which gates nothing: 1.30 ns, from 14.82 ns at ff_cold to 16.13 ns at ss_cold. The model rows compare the smooth-switch Verilog-A model with the transistors on the steady element amplitude and on the D1 peak, at every corner, from block runs of the same corner (doc/model.md). The sequencer rows come from its self-checking bench around the model in ngspice, its reset test in Icarus and the stock OpenROAD flow on sky130hd (doc/notes/sequencer-flow.md). The run also plants three faults, each a patch in tests/faults applied to a copy, and each is caught: the VDD2 header's gate on the complement of PD fails powerup, R1 placed from the 0.35 um resistor fails driver_gate (16 pulses at 55 % duty from the clamped state, the driver stage into the core and the board network), and a burst that closes one trigger period late fails the sequencer's Icarus bench (make sequencer-check). The faults are aimed at short benches, because a fault reruns its bench at every corner.
 
 TRIG enters through a gate (xschem/trig_delay.sch) that passes it only while EN is high and TIMEOUT low, through a latch that is transparent while TRIG is low, so a pulse that has begun ends on its own falling edge and a trigger shared with other elements toggles nothing in power-down. The watchdog compares every TRIG phase, high and low, with the previous period held on matched capacitors, and latches TIMEOUT when a phase passes 0.62 to 0.75 of it, which clears the sequencer like EN low until EN falls. The same capacitors arm the trigger buffer: a rising edge passes only once about 0.37 to 0.42 of the period has passed since the last passed pulse fell, so an extra or early edge is dropped and the burst goes on. An RC timer stays as the backstop for a trigger that stops before a period is held (doc/notes/watchdog.md). Every re-clamp turns the D1 clamp on before M1 can open on more than its running current: the trigger buffer holds a pulse that is high when FIRE falls until it reads PD high, and a pulse longer than an ordinary trigger pulse until TRIG falls, so that Ldc1 loses its current through M1 and the LX1 clamp instead of flying D1 (doc/notes/clamp-order.md). The LX clamps are sized and timed for the stuck currents, up to 24.5 mA in Ldc1 and 46.8 mA in Ldc2 (doc/notes/lx-clamps.md). The benches trig_stuck_high and trig_stuck_low stop TRIG high or low after pulse 16 and read D1, D2, LX1 and LX2 over the whole burst through both clamps, the time from the last TRIG edge to PD high, and the supply current 1 us after the re-clamp with EN still high. The rows named "TRIG stuck" above are theirs, and the datasheet describes them.
 
@@ -99,7 +104,7 @@ The crossings ran on commit 6505a4b, and the core bench at the crossings again o
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit d050d8c, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS, and they predate the TRIG gate and the watchdog that watches every phase. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. After the changes that the note Sign-off run time (doc/notes/signoff-time.md) gives, a 0.2 ns largest step in the transistor decks, faults aimed at short benches and the two configurations side by side, .ci/run on a clean clone of commit f03fd6a with an empty HOME ended SIGNOFF PASS for both configurations in 4285 s (71 minutes), on a clean clone of commit 923a688, with the same circuits and benches, in 4734 s (79 minutes), and on clean clones of commits 6e0e04b and bd26091, whose en_drop bench adds a second burst after EN has been low for 0.3 us, in 3886 s (65 minutes) and 3489 s (58 minutes), so the 60 minutes are met in one of the two runs of the same tree; the slowest bench is the burst, 13 runs and about 40 % of the run. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the CI time over 60 minutes, the restart record with EN low for less than the input rules allow, the trigger-fault rows that run outside CI, with the single periods 6 % or more longer than the others that take D2 past 10 V at the fast corners, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit bd26091, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. After the changes that the note Sign-off run time (doc/notes/signoff-time.md) gives, a 0.2 ns largest step in the transistor decks, faults aimed at short benches and the two configurations side by side, .ci/run on a clean clone of commit f03fd6a with an empty HOME ended SIGNOFF PASS for both configurations in 4285 s (71 minutes), on a clean clone of commit 923a688, with the same circuits and benches, in 4734 s (79 minutes), and on clean clones of commits 6e0e04b and bd26091, whose en_drop bench adds a second burst after EN has been low for 0.3 us, in 3886 s (65 minutes) and 3489 s (58 minutes), so the 60 minutes are met in one of the two runs of the same tree; the slowest bench is the burst, 13 runs and about 40 % of the run. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the CI time over 60 minutes, the restart record with EN low for less than the input rules allow, the trigger-fault rows that run outside CI, with the single periods 6 % or more longer than the others that take D2 past 10 V at the fast corners, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 

@@ -109,7 +109,7 @@ The testbench runs the sequencer in d_cosim around the model of the chain with t
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit d050d8c, before the TRIG gate and the watchdog that watches every phase were in the assembly. No sign-off run of the present tree has completed. The output core is extracted from its layout in both runs. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 57 kit cells (768 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
+The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit bd26091, where both ended SIGNOFF PASS. The commits after it change documents only. The output core is extracted from its layout in both runs. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 57 kit cells (768 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
 
 `make datasheet-tables` renders the tables marked as generated in this datasheet and the results table of the README from the runs' spec/values.csv. After a new sign-off run the commit named above must change with them.
 
@@ -117,41 +117,46 @@ The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signof
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Element peak (V) | at least 5.5 | 7.06 | 6.19 | 6.15 | 7.96 | 8.02 |
-| Drain peak (V) | at most 10.0 | 7.27 | 6.56 | 6.25 | 8.48 | 8.56 |
-| Gate peak (V) | at most 5.5 | 4.64 | 4.14 | 4.24 | 4.94 | 4.91 |
-| Efficiency (%) | at least 50 | 68.0 | 68.1 | 67.5 | 67.2 | 67.8 |
+| Element peak (V) | at least 5.5 | 7.07 | 6.19 | 6.16 | 7.98 | 8.05 |
+| Drain peak (V) | at most 10.0 | 7.27 | 6.57 | 6.26 | 8.48 | 8.57 |
+| Gate peak (V) | at most 5.5 | 4.64 | 4.13 | 4.24 | 4.92 | 4.90 |
+| Efficiency (%) | at least 50 | 68.0 | 68.2 | 67.6 | 67.4 | 68.0 |
 | Wake (cycles) | at most 10 | 5 | 6 | 6 | 5 | 5 |
-| Standby (uA) | at most 1.0 | 0.0015 | 0.0010 | 0.0022 | 0.0127 | 0.0021 |
-| Power-up, worst window (uA) | at most 1.0 | 0.068 | 0.059 | 0.078 | 0.089 | 0.064 |
-| Burst power (mW) | at most 35 at tt | 21.9 | | | | |
-| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.12 | 15.80 | 15.80 | 14.61 | 14.59 |
-| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.04 | -0.03 | -0.04 | -0.05 | -0.05 |
+| Standby (uA) | at most 1.0 | 0.0029 | 0.0020 | 0.0035 | 0.0149 | 0.0035 |
+| Power-up, worst window (uA) | at most 1.0 | 0.070 | 0.061 | 0.081 | 0.092 | 0.066 |
+| Burst power (mW) | at most 35 at tt | 22.3 | | | | |
+| Trigger to peak delay (ns) | spread at most 1 (stretch) | 15.33 | 16.13 | 16.11 | 14.83 | 14.82 |
+| LX1 least after re-clamp (V) | at least -0.5 (own row) | -0.04 | -0.03 | -0.04 | -0.05 | -0.04 |
 | LX2 least after re-clamp (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.07 | -0.06 | -0.05 |
-| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.004 | -0.001 | -0.001 | -0.007 | -0.007 |
+| LX1 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.001 | -0.001 | -0.001 | -0.001 | -0.001 |
 | LX2 least, EN falling at peak choke current (V) | at least -0.5 (own row) | -0.15 | -0.14 | -0.16 | -0.17 | -0.14 |
-| Gate peak from EN falling at peak choke current (V) | at most 5.5 (own row) | 2.35 | 2.31 | 2.33 | 2.31 | 2.30 |
-| Drain peak from EN falling at peak choke current (V) | at most 10.0 (own row) | 1.22 | 1.35 | 1.55 | 1.25 | 0.97 |
+| Gate peak from EN falling at peak choke current (V) | at most 5.5 (own row) | 2.39 | 2.37 | 2.38 | 2.36 | 2.34 |
+| Drain peak from EN falling at peak choke current (V) | at most 10.0 (own row) | 1.24 | 1.37 | 1.57 | 1.28 | 0.99 |
+| Restart 0.3 us after EN falls: gate peak (V) | at most 5.5 (own row) | 4.11 | 3.77 | 3.82 | 4.31 | 4.29 |
+| Restart 0.3 us after EN falls: drain peak (V) | at most 10.0 (own row) | 7.36 | 6.67 | 6.34 | 8.56 | 8.66 |
+| Restart 0.3 us after EN falls: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| Restart 0.3 us after EN falls: LX2 least (V) | at least -0.5 (own row) | -0.04 | -0.04 | -0.04 | -0.06 | -0.07 |
+| Restart 0.3 us after EN falls: fired pulses of 16 | at least 16 and at most 16 (own row) | 16 | 16 | 16 | 16 | 16 |
 | Fired pulses in a burst of 32 | at least 32 and at most 32 (own row) | 32 | 32 | 32 | 32 | 32 |
-| TRIG stuck high, EN falling first: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
-| TRIG stuck high, EN falling first: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.44 | 8.49 |
-| TRIG stuck high, EN falling first: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.16 | -0.20 | -0.24 |
-| TRIG stuck high, EN falling first: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.05 | -0.06 | -0.06 | -0.07 |
-| TRIG stuck high, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.64 | 4.62 |
-| TRIG stuck high, watchdog: drain peak (V) | at most 10.0 (own row) | 7.24 | 6.78 | 6.32 | 8.42 | 8.50 |
-| TRIG stuck high, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.23 | -0.15 | -0.25 | -0.21 | -0.24 |
-| TRIG stuck high, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.04 | -0.04 | -0.06 | -0.07 |
-| TRIG stuck high, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 107.5 | 146.0 | 143.3 | 80.6 | 79.1 |
-| TRIG stuck high, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0005 | 0.0004 | 0.0015 | 0.0089 | 0.0005 |
-| TRIG stuck low, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.97 | 4.04 | 4.64 | 4.62 |
-| TRIG stuck low, watchdog: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.63 | 6.17 | 8.36 | 8.43 |
+| TRIG stuck high, EN falling first: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| TRIG stuck high, EN falling first: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.64 | 6.19 | 8.37 | 8.45 |
+| TRIG stuck high, EN falling first: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| TRIG stuck high, EN falling first: LX2 least (V) | at least -0.5 (own row) | -0.05 | -0.04 | -0.04 | -0.06 | -0.07 |
+| TRIG stuck high, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| TRIG stuck high, watchdog: drain peak (V) | at most 10.0 (own row) | 7.26 | 6.73 | 6.29 | 8.45 | 8.54 |
+| TRIG stuck high, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
+| TRIG stuck high, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.04 | -0.04 | -0.04 | -0.06 | -0.07 |
+| TRIG stuck high, last edge to PD high (ns) | at least 17 and at most 25.2 (own row) | 23.1 | 24.9 | 24.8 | 22.5 | 22.4 |
+| TRIG stuck high, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0020 | 0.0017 | 0.0030 | 0.0120 | 0.0020 |
+| TRIG stuck low, watchdog: gate peak (V) | at most 5.5 (own row) | 4.39 | 3.96 | 4.04 | 4.63 | 4.60 |
+| TRIG stuck low, watchdog: drain peak (V) | at most 10.0 (own row) | 7.18 | 6.64 | 6.18 | 8.37 | 8.44 |
 | TRIG stuck low, watchdog: LX1 least (V) | at least -0.5 (own row) | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
-| TRIG stuck low, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.23 | -0.09 | -0.12 | -0.25 | -0.20 |
-| TRIG stuck low, last edge to PD high (ns) | at least 60 and at most 152 (own row) | 92.4 | 130.9 | 128.2 | 65.4 | 63.9 |
-| TRIG stuck low, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0004 | 0.0002 | 0.0012 | 0.0079 | 0.0007 |
+| TRIG stuck low, watchdog: LX2 least (V) | at least -0.5 (own row) | -0.11 | -0.07 | -0.08 | -0.15 | -0.12 |
+| TRIG stuck low, last edge to PD high (ns) | at least 17 and at most 25.2 (own row) | 23.1 | 24.8 | 24.8 | 22.5 | 22.4 |
+| TRIG stuck low, supply 1 us after the re-clamp (uA) | at most 1.0 (own row) | 0.0020 | 0.0015 | 0.0031 | 0.0111 | 0.0020 |
 | Core bench drain peak (V) | at most 10.0 | 7.29 | 6.83 | 6.33 | 8.48 | 8.56 |
-| Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.13 | 0.18 | 0.18 |
-| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.26 | 0.29 | 0.20 | 0.19 |
+| Model against transistors, element amplitude (%) | at most 8 | 0.14 | 0.12 | 0.12 | 0.18 | 0.18 |
+| Model against transistors, D1 peak (%) | at most 5 (own row) | 0.24 | 0.27 | 0.29 | 0.21 | 0.19 |
 | Sequencer bench failures | at most 0 at tt | 0 | | | | |
 | Sequencer unknown outputs after reset | at most 0 at tt | 0 | | | | |
 | Sequencer routing violations | at most 0 at tt | 0 | | | | |
@@ -168,7 +173,7 @@ The netlists of each run, as read from its run folder:
 
 | Values | Extracted from the layout | Schematic | Kit cells |
 |---|---|---|---|
-| build/signoff/yanpuls/spec/values.csv | output_core | driver_stage, power_down, trig_buffer, watchdog | sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__a31oi_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__clkbuf_1, sky130_fd_sc_hd__clkbuf_16, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__dfrtn_1, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__nor4_2, sky130_fd_sc_hd__o21ai_0, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__xor2_1 |
+| build/signoff/yanpuls/spec/values.csv | output_core | driver_stage, power_down, trig_buffer, trig_delay, watchdog | sky130_fd_sc_hd__a21o_1, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__a31oi_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__buf_4, sky130_fd_sc_hd__clkbuf_1, sky130_fd_sc_hd__clkbuf_16, sky130_fd_sc_hd__conb_1, sky130_fd_sc_hd__dfrtn_1, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__ha_1, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__mux2_2, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__nor2b_2, sky130_fd_sc_hd__nor4_1, sky130_fd_sc_hd__nor4_2, sky130_fd_sc_hd__o21ai_0, sky130_fd_sc_hd__xnor2_1, sky130_fd_sc_hd__xor2_1 |
 | build/signoff/output_core/spec/values.csv | output_core | | |
 
 <!-- end generated: netlists -->
@@ -192,10 +197,10 @@ The six crossings that the operating ranges also allow (slow and cold at the hig
 | Figure | Value | Limit |
 |---|---|---|
 | Wake under mismatch, 8 samples at ss_cold (cycles) | 6 | at most 10 at ss_cold |
-| TRIG stuck low, last edge to PD high under mismatch, 8 samples at ff_cold (ns) | 62.2 to 67.1 | at least 60 and at most 152 at ff_cold |
-| Trigger to peak delay, earliest corner (ns) | 14.59 at ff_cold | |
-| Trigger to peak delay, latest corner (ns) | 15.80 at ss_hot | |
-| Trigger to peak delay, spread over the corners (ns) | 1.21, missed | at most 1 (stretch) |
+| TRIG stuck low, last edge to PD high under mismatch, 8 samples at ff_cold (ns) | 21.5 to 23.4 | at least 17 and at most 25.2 at ff_cold |
+| Trigger to peak delay, earliest corner (ns) | 14.82 at ff_cold | |
+| Trigger to peak delay, latest corner (ns) | 16.13 at ss_cold | |
+| Trigger to peak delay, spread over the corners (ns) | 1.30, missed | at most 1 (stretch) |
 
 <!-- end generated: timing -->
 
@@ -209,17 +214,9 @@ Both figures include the sequencer's own cells. In these two testbenches the seq
 
 ### Restart after EN low
 
-EN low clamps the chain at once, but the chokes, the series resonator and the element ring down from the clamp with a time constant of about 145 ns, so the input rules hold EN low for at least 0.3 us before the next burst. The en_drop testbench lets EN fall at the peak Ldc2 current after 13 pulses, raises it again exactly 0.3 us later and runs a burst of N = 16. The rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read that burst from its EN rising edge to the end of the run, at every corner. A burst cut by EN is the harder case, because after a whole burst the sequencer has clamped before EN falls, so the ring-down has had longer than the EN-low time. From .ci/run on a clean clone of commit 6e0e04b, where both configurations ended SIGNOFF PASS, output core extracted:
+EN low clamps the chain at once, but the chokes, the series resonator and the element ring down from the clamp with a time constant of about 145 ns, so the input rules hold EN low for at least 0.3 us before the next burst. The en_drop testbench lets EN fall at the peak Ldc2 current after 13 pulses, raises it again exactly 0.3 us later and runs a burst of N = 16. The rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read that burst from its EN rising edge to the end of the run, at every corner. A burst cut by EN is the harder case, because after a whole burst the sequencer has clamped before EN falls, so the ring-down has had longer than the EN-low time. Their figures are the rows named "Restart 0.3 us after EN falls" in the electrical characteristics.
 
-| Restart figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| Gate peak (V) | at most 5.5 | 4.11 | 3.77 | 3.82 | 4.31 | 4.29 |
-| Drain peak (V) | at most 10.0 | 7.36 | 6.67 | 6.34 | 8.56 | 8.66 |
-| LX1 least (V) | at least -0.5 | -0.19 | -0.15 | -0.13 | -0.20 | -0.24 |
-| LX2 least (V) | at least -0.5 | -0.04 | -0.04 | -0.04 | -0.06 | -0.07 |
-| Fired pulses | exactly 16 | 16 | 16 | 16 | 16 | 16 |
-
-At ff_cold a burst from rest reads 8.57 V on D2. With EN low for 7 trigger periods (212 ns) after it fell at the peak Ldc2 current, the next burst read 9.67 V, for 6 periods 10.81 V and for 2 periods 12.50 V (`make restart-sweep`, doc/notes/restart.md).
+At ff_cold a burst from rest reads 8.57 V on D2. With EN low for 7 trigger periods (212 ns) after it fell at the peak Ldc2 current, the next burst read 9.67 V, for 6 periods 10.81 V and for 2 periods 12.50 V (the cases of `make restart-sweep`, run through a scratch configuration with the same bench, doc/notes/restart.md).
 
 ## Trigger faults
 
@@ -327,11 +324,11 @@ The table below gives the overshoot and swing-back at every corner, the worse of
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Steady amplitude, burst of the largest overshoot (V) | 7.51 | 6.58 | 6.53 | 8.45 | 8.52 |
-| Largest amplitude at start-up (V) | 11.05 | 9.82 | 9.67 | 12.34 | 12.48 |
-| Largest amplitude over steady | 1.47 | 1.49 | 1.48 | 1.46 | 1.46 |
-| Cycle of the largest amplitude | 8 | 9 | 9 | 8 | 8 |
-| Least amplitude after it, over steady | 0.934 | 0.932 | 0.935 | 0.936 | 0.934 |
+| Steady amplitude, burst of the largest overshoot (V) | 7.51 | 6.59 | 6.53 | 8.45 | 8.52 |
+| Largest amplitude at start-up (V) | 11.04 | 9.82 | 9.67 | 12.35 | 12.49 |
+| Largest amplitude over steady | 1.47 | 1.49 | 1.48 | 1.46 | 1.47 |
+| Cycle of the largest amplitude | 9 | 9 | 9 | 8 | 8 |
+| Least amplitude after it, over steady | 0.934 | 0.931 | 0.934 | 0.936 | 0.934 |
 | Cycle of the least amplitude | 19 | 20 | 19 | 19 | 19 |
 
 <!-- end generated: startup -->
