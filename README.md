@@ -104,7 +104,7 @@ The crossings ran on commit 6505a4b, and the core bench at the crossings again o
 
 ## Use
 
-`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit bd26091, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. After the changes that the note Sign-off run time (doc/notes/signoff-time.md) gives, a 0.2 ns largest step in the transistor decks, faults aimed at short benches and the two configurations side by side, .ci/run on a clean clone of commit f03fd6a with an empty HOME ended SIGNOFF PASS for both configurations in 4285 s (71 minutes), on a clean clone of commit 923a688, with the same circuits and benches, in 4734 s (79 minutes), and on clean clones of commits 6e0e04b and bd26091, whose en_drop bench adds a second burst after EN has been low for 0.3 us, in 3886 s (65 minutes) and 3489 s (58 minutes), so the 60 minutes are met in one of the two runs of the same tree; the slowest bench is the burst, 13 runs and about 40 % of the run. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the CI time over 60 minutes, the restart record with EN low for less than the input rules allow, the trigger-fault rows that run outside CI, with the single periods 6 % or more longer than the others that take D2 past 10 V at the fast corners, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
+`signoff` is a tool that the project needs; it is installed on the build machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. The generated tables above come from .ci/run on a clean clone of commit bd26091, where both signoff/yanpuls.toml and signoff/output_core.toml ended SIGNOFF PASS. CI passed on commit ed11489 in 6546 s, nearly twice the 60 minutes that a CI run may take on 8 cores; its figures were not kept. After the changes that the note Sign-off run time (doc/notes/signoff-time.md) gives, a 0.2 ns largest step in the transistor decks, faults aimed at short benches and the two configurations side by side, .ci/run on a clean clone of commit f03fd6a with an empty HOME ended SIGNOFF PASS for both configurations in 4285 s (71 minutes), on a clean clone of commit 923a688, with the same circuits and benches, in 4734 s (79 minutes), and on clean clones of commits 6e0e04b and bd26091, whose en_drop bench adds a second burst after EN has been low for 0.3 us, in 3886 s (65 minutes) and 3489 s (58 minutes), and on a clean clone of commit 82129bb, which differs from bd26091 in documents only, in 3642 s (61 minutes), so the 60 minutes are met in one of three runs of the same circuits and benches; the slowest bench is the burst, 13 runs and about 40 % of the run. signoff/pending lists what is still open: the two misses of the element spread and its incomplete record over Cm, the CI time over 60 minutes, the restart record with EN low for less than the input rules allow, the trigger-fault rows that run outside CI, with the single periods 6 % or more longer than the others that take D2 past 10 V at the fast corners, the arming under mismatch away from ff_cold, and the cells that the lock lists as drawn but that are still schematics. .ci/run builds the netlists, the sequencer, the layout, the model and the sequencer's flow, runs `make test`, and runs both configurations. The datasheet is doc/datasheet.md, and the model's reference is doc/model.md.
 
 Draw the output core into build/layout, and check it while drawing (seconds):
 

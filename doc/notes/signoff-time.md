@@ -112,3 +112,5 @@ The en_drop bench now raises EN again 0.3 us after it falls and runs a second bu
 The en_drop bench took 23 to 31 core-minutes more than in the runs of f03fd6a and 923a688, and the other benches listed here about a quarter less than in the run of 923a688 on the same circuits (347 against 471 core-minutes), so the whole run was shorter than the two before it. The run-to-run spread of this machine is larger than the added bench, and the run stays over the 60 minutes.
 
 .ci/run on a clean clone of commit bd26091, whose circuits and benches are those of 6e0e04b, ended SIGNOFF PASS for both configurations in 3489 s (58 minutes): `make test` 320 passed, the spec check 56 of 56 in 3039 s, its faults in 320 s, signoff/output_core.toml 2 of 2 in 134 s. The two runs differ by 397 s on the same tree, so the 60 minutes are met without margin.
+
+.ci/run on a clean clone of commit 82129bb, whose circuits and benches are again those of 6e0e04b (the commits after bd26091 change documents only), ended SIGNOFF PASS for both configurations in 3642 s (61 minutes), with nothing else running and an empty HOME: `make test` 320 passed, the spec check 56 of 56 in 3186 s, its faults in 284 s, signoff/output_core.toml 2 of 2 in 140 s. Both configurations' spec/values.csv are byte for byte those of the run of bd26091. Three runs of the same circuits and benches took 3489 to 3886 s, so the 60 minutes are met in one run of three.
