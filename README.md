@@ -13,7 +13,7 @@ Yanpuls is a transmit-pulser hard macro on SKY130 for a two-dimensional CMUT arr
 
 ## Results
 
-The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit bd26091 (2026-12-25), where both ended SIGNOFF PASS. The commits after it change documents only. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
+The output core (M2, Cp2 and the two clamps) is drawn and extracted, and every figure below is simulated with that extraction. The trigger buffer, TRIG gate, driver stage, power-down block and watchdog are xschem schematics with junction areas, and the runs between the blocks and to the pads are wire-load estimates in the assembly. In the burst benches the sequencer runs in d_cosim behind kit-cell pin buffers. In the standby and powerup benches it is the routed netlist of its stock flow as kit-cell transistors on VDDL, so those two figures hold its leakage. The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit bd26091 (2026-12-25), where both ended SIGNOFF PASS. The commits after it change documents only. signoff labels the pulser's rows "met on the schematic" because the blocks around the core are not drawn. The burst bench runs two bursts of 32 pulses from power-down, the first at 45 % and the second at 55 % TRIG duty, and each figure is the worse of the two.
 
 <!-- generated: electrical, by make datasheet-tables (measure/datasheet.py) from build/signoff/yanpuls/spec/values.csv build/signoff/output_core/spec/values.csv; edit the generator, not this region -->
 

@@ -109,7 +109,7 @@ The testbench runs the sequencer in d_cosim around the model of the chain with t
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit bd26091, where both ended SIGNOFF PASS. The commits after it change documents only. The output core is extracted from its layout in both runs. The trigger buffer, driver stage, power-down block and watchdog are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 57 kit cells (768 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
+The figures come from `signoff run signoff/yanpuls.toml` and `signoff run signoff/output_core.toml` in .ci/run on a clean clone of commit bd26091, where both ended SIGNOFF PASS. The commits after it change documents only. The output core is extracted from its layout in both runs. The trigger buffer, TRIG gate, driver stage, power-down block and watchdog are xschem schematics with junction areas. In the burst testbenches the sequencer runs in d_cosim behind kit-cell pin buffers, and in the standby and powerup testbenches it is the routed netlist of the stock flow, 57 kit cells (768 transistors) on VDDL. The model rows compare the smooth-switch model with the transistors (doc/model.md), and the sequencer rows come from its self-checking testbench around the model, its reset test in Icarus and its flow on sky130hd. signoff labels the pulser's rows "met on the schematic" because those blocks are not drawn. The burst testbench runs two bursts of N = 32 from power-down, the first at 45 % and the second at 55 % TRIG duty, with EN just after a TRIG rising edge, and each figure is the worse of the two. The corners are listed under Corners.
 
 `make datasheet-tables` renders the tables marked as generated in this datasheet and the results table of the README from the runs' spec/values.csv. After a new sign-off run the commit named above must change with them.
 

@@ -42,7 +42,7 @@ The ring-down runs from the clamp, not from EN falling. After a whole burst the 
 
 ## The row in CI
 
-The en_drop bench keeps its EN fall at the peak Ldc2 current after 13 pulses, raises EN again exactly 0.3 us later, and runs a burst of N = 16. Its re-clamp rows read from EN falling until EN rises again, and the rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read the second burst from its EN rising edge to the end of the run, at every corner. At ff_cold the restart reads D2 8.66 V with N = 16, as with N = 32 in the sweep. The network has rung down to a few percent by pulse 16, and the burst bench holds the later pulses of a burst of 32 at every corner. A second burst of 32 made the bench 3.5 times as long as before at tt (606 against 174 s, the two runs started together with six others running). With N = 16 it takes 2.6 times as long (492 against 192 s, the two started together with nothing else running), In the CI run of commit 6e0e04b its five runs took 62 core-minutes, against 31 to 39 in the CI runs of f03fd6a and 923a688 (the note Sign-off run time).
+The en_drop bench keeps its EN fall at the peak Ldc2 current after 13 pulses, raises EN again exactly 0.3 us later, and runs a burst of N = 16. Its re-clamp rows read from EN falling until EN rises again, and the rows restart_gate, restart_drain, restart_lx1, restart_lx2 and restart_pulses read the second burst from its EN rising edge to the end of the run, at every corner. At ff_cold the restart reads D2 8.66 V with N = 16, as with N = 32 in the sweep. The network has rung down to a few percent by pulse 16, and the burst bench holds the later pulses of a burst of 32 at every corner. A second burst of 32 made the bench 3.5 times as long as before at tt (606 against 174 s, the two runs started together with six others running). With N = 16 it takes 2.6 times as long (492 against 192 s, the two started together with nothing else running). In the CI run of commit 6e0e04b its five runs took 62 core-minutes, against 31 to 39 in the CI runs of f03fd6a and 923a688 (the note Sign-off run time).
 
 Figures of `signoff sim signoff/yanpuls.toml en_drop --corner tt,ff_cold,ss_cold,ss_hot,ff_hot --samples 0 -j 5` on the benches and circuits of commit ba0728f, which .ci/run on a clean clone of commit 6e0e04b read again to the last digit that it prints:
 
